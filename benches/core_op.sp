@@ -1,0 +1,36 @@
+qvco core operating point: bank headroom, core current, g_mn, g_mp, g_cpl and m at the balanced point
+
+.include circuit/qvco.spice
+.include benches/loads/div2_load.spice
+
+.param band0=0 band1=0 band2=0 band3=1 var0=0 var1=0 var2=1 icur0=0 icur1=0 icur2=1
+.param vtune_v=0.6 en_start=1 ten=0
+.include benches/fixture.spice
+
+.control
+op
+let vsd = v(vdd) - v(xdut.vtop)
+let unit = @n.xdut.xcore.xcorei.xb00.nsg13_lv_pmos[ids]
+let mirror = @n.xdut.xcore.xmir.nsg13_lv_pmos[ids]
+let core = 9*unit*1e3
+let mismatch = (unit/mirror - 1)*100
+
+* one side of the i core, four instances each
+let gmn = @n.xdut.xcore.xcorei.xn1a.nsg13_lv_nmos[gm] + @n.xdut.xcore.xcorei.xn1b.nsg13_lv_nmos[gm] + @n.xdut.xcore.xcorei.xn1c.nsg13_lv_nmos[gm] + @n.xdut.xcore.xcorei.xn1d.nsg13_lv_nmos[gm]
+let gmp = @n.xdut.xcore.xcorei.xp1a.nsg13_lv_pmos[gm] + @n.xdut.xcore.xcorei.xp1b.nsg13_lv_pmos[gm] + @n.xdut.xcore.xcorei.xp1c.nsg13_lv_pmos[gm] + @n.xdut.xcore.xcorei.xp1d.nsg13_lv_pmos[gm]
+let gcpl = @n.xdut.xcore.xcorei.xc1a.nsg13_lv_nmos[gm] + @n.xdut.xcore.xcorei.xc1b.nsg13_lv_nmos[gm] + @n.xdut.xcore.xcorei.xc1c.nsg13_lv_nmos[gm] + @n.xdut.xcore.xcorei.xc1d.nsg13_lv_nmos[gm]
+let m = gcpl/(gmn + gmp)
+let gmn_ms = gmn*1e3
+let gmp_ms = gmp*1e3
+let gcpl_ms = gcpl*1e3
+let cm = v(xdut.ip0)
+echo "bank_vsd_v = $&vsd"
+echo "core_ma = $&core"
+echo "bank_mirror_err_pct = $&mismatch"
+echo "gmn_ms = $&gmn_ms"
+echo "gmp_ms = $&gmp_ms"
+echo "gcpl_ms = $&gcpl_ms"
+echo "m = $&m"
+echo "tank_cm_v = $&cm"
+.endc
+.end

@@ -1,0 +1,48 @@
+qvco osc: wrong-mode start at BAND 0, 8 and 15, I-to-Q lead, frequency and supply power
+
+.include circuit/qvco.spice
+.include benches/loads/div2_load.spice
+.option method=gear reltol=1e-4
+
+.param band0=0 band1=0 band2=0 band3=1 var0=0 var1=0 var2=1 icur0=0 icur1=0 icur2=1
+.param vtune_v=0.6 en_start=1 ten=0
+.include benches/fixture.spice
+
+* wrong-mode start, since an .ic start under uic would leave the bias nodes at zero
+* and the tank would ring down before the banks come up
+.param finj=2.45e9 ainj=2m tkick=12n iq_sign=-1
+.include benches/kick.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ip) v(in) v(qp) v(qn) i(vsup) v(vdd)
+
+* band 8
+alterparam finj = 2.40e9
+reset
+tran 5p 62n
+meas tran isup avg i(vsup) from=40n to=62n
+meas tran vsupply avg v(vdd) from=40n to=62n
+let power = -isup*vsupply*1e3
+echo "power_mw = $&power"
+wrdata osc_band8.txt v(ip)-v(in) v(qp)-v(qn)
+
+* band 0
+alterparam band3 = 0
+alterparam finj = 2.75e9
+reset
+tran 5p 62n
+wrdata osc_band0.txt v(ip)-v(in) v(qp)-v(qn)
+
+* band 15
+alterparam band0 = 1
+alterparam band1 = 1
+alterparam band2 = 1
+alterparam band3 = 1
+alterparam finj = 2.15e9
+reset
+tran 5p 62n
+wrdata osc_band15.txt v(ip)-v(in) v(qp)-v(qn)
+.endc
+.end

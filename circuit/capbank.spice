@@ -1,0 +1,57 @@
+* 4-bit binary band bank across the tank
+
+* differential unit
+.subckt capbank_unit tp tn gate park vss
+* 82 fF per side, above the 70 fF of a bare 35 fF unit, so that on minus off still
+* steps the bank by about 35 fF
+xcp tp sp cap_cmim w=7.4u l=7.4u
+xcn sn tn cap_cmim w=7.4u l=7.4u
+* 24 um at minimum length keeps the on-state Q near 46 at ss, 0 C, 1.08 V while the
+* off state adds about 6 fF
+xsw sp gate sn vss sg13_lv_nmos w=24u l=0.13u ng=12
+* switch node bias, about 240 k at typical. The off-state Q is set by these resistors,
+* and a shorter pair drops it to 20 at the fast corner (res bcs).
+xrp sp park vss rhigh w=0.5u l=80u
+xrn sn park vss rhigh w=0.5u l=80u
+.ends capbank_unit
+
+* bit buffer, park is the complement
+.subckt capbank_driver bit gate park vdd vss
+xpa park bit vdd vdd sg13_lv_pmos w=1u l=0.13u
+xna park bit vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpb gate park vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnb gate park vss vss sg13_lv_nmos w=1u l=0.13u
+.ends capbank_driver
+
+.subckt capbank tp tn b0 b1 b2 b3 vdd vss
+
+* bit drivers
+xd0 b0 g0 p0 vdd vss capbank_driver
+xd1 b1 g1 p1 vdd vss capbank_driver
+xd2 b2 g2 p2 vdd vss capbank_driver
+xd3 b3 g3 p3 vdd vss capbank_driver
+
+* bit 0
+xu0 tp tn g0 p0 vss capbank_unit
+
+* bit 1
+xu1a tp tn g1 p1 vss capbank_unit
+xu1b tp tn g1 p1 vss capbank_unit
+
+* bit 2
+xu2a tp tn g2 p2 vss capbank_unit
+xu2b tp tn g2 p2 vss capbank_unit
+xu2c tp tn g2 p2 vss capbank_unit
+xu2d tp tn g2 p2 vss capbank_unit
+
+* bit 3
+xu3a tp tn g3 p3 vss capbank_unit
+xu3b tp tn g3 p3 vss capbank_unit
+xu3c tp tn g3 p3 vss capbank_unit
+xu3d tp tn g3 p3 vss capbank_unit
+xu3e tp tn g3 p3 vss capbank_unit
+xu3f tp tn g3 p3 vss capbank_unit
+xu3g tp tn g3 p3 vss capbank_unit
+xu3h tp tn g3 p3 vss capbank_unit
+
+.ends capbank
