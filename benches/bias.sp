@@ -17,7 +17,7 @@ iref iref 0 pwl(0 {50u*iref_scale} 32n {50u*iref_scale} 32.05n {55u*iref_scale})
 rref iref 0 1meg
 cref iref 0 300f
 
-xbias iref en vbp vmirb vtop vbn vddb 0 bias
+xbias iref en vbp vmirb vbn vddb 0 bias
 vimir vmir vmirb 0
 xcore vbp vmir vtop vddc 0 core_standin
 

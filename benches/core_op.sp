@@ -9,7 +9,7 @@ qvco core operating point: bank headroom, core current, g_mn, g_mp, g_cpl and m 
 
 .control
 op
-let vsd = v(vdd) - v(xdut.vtop)
+let vsd = v(vdd) - v(xdut.xcore.vtopi)
 let unit = @n.xdut.xcore.xcorei.xb00.nsg13_lv_pmos[ids]
 let mirror = @n.xdut.xcore.xmir.nsg13_lv_pmos[ids]
 let core = 9*unit*1e3

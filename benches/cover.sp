@@ -17,7 +17,7 @@ set wr_vecnames
 save v(ip) v(in) v(qp) v(qn)
 
 * lowest band, lowest tune
-tran 5p 40n
+tran 5p 65n
 wrdata cover_low.txt v(ip)-v(in) v(qp)-v(qn)
 
 * highest band, highest tune
@@ -25,11 +25,12 @@ alterparam band0 = 0
 alterparam band1 = 0
 alterparam band2 = 0
 alterparam band3 = 0
-alterparam icur1 = 0
+alterparam icur1 = 1
+alterparam icur2 = 0
 alterparam vtune_v = 1.0
 alterparam finj = 2.85e9
 reset
-tran 5p 40n
+tran 5p 65n
 wrdata cover_high.txt v(ip)-v(in) v(qp)-v(qn)
 .endc
 .end

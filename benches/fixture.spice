@@ -42,5 +42,11 @@ ven ens 0 pwl(0 {en_start*vdd} {ten} {en_start*vdd} {ten+50p} {vdd})
 ren ens en 1k
 
 * divider latch pairs on their own supply
-xloadi ip in vddl 0 div2_load
-xloadq qp qn vddl 0 div2_load
+.param load_itail=300u
+xloadi ip in vddl 0 div2_load itail={load_itail}
+xloadq qp qn vddl 0 div2_load itail={load_itail}
+
+* each divider has a balanced state that no simulated noise leaves, so both are
+* started the same way by a short current into their slave outputs
+ikloadi xloadi.sq xloadi.sqn pulse(0 100u 0.1n 20p 20p 100p 1)
+ikloadq xloadq.sq xloadq.sqn pulse(0 100u 0.1n 20p 20p 100p 1)

@@ -6,7 +6,7 @@ qvco iq: I-to-Q error from 90 degrees at the band that serves 2.60 GHz, one mism
 
 * band 1 at 0.6 V sits near 2.60 GHz, where the tank capacitance is least and a
 * fixed mismatch gives the largest error
-.param band0=1 band1=0 band2=0 band3=0 var0=0 var1=0 var2=1 icur0=0 icur1=0 icur2=1
+.param band0=1 band1=0 band2=0 band3=0 var0=0 var1=0 var2=1 icur0=0 icur1=1 icur2=0
 .param vtune_v=0.6 en_start=1 ten=0
 .include benches/fixture.spice
 
@@ -17,7 +17,7 @@ qvco iq: I-to-Q error from 90 degrees at the band that serves 2.60 GHz, one mism
 set wr_singlescale
 set wr_vecnames
 save v(ip) v(in) v(qp) v(qn)
-tran 5p 40n
+tran 5p 65n
 wrdata iq.txt v(ip)-v(in) v(qp)-v(qn)
 .endc
 .end

@@ -10,7 +10,7 @@ qvco osc: wrong-mode start at BAND 0, 8 and 15, I-to-Q lead, frequency and suppl
 
 * wrong-mode start, since an .ic start under uic would leave the bias nodes at zero
 * and the tank would ring down before the banks come up
-.param finj=2.45e9 ainj=2m tkick=12n iq_sign=-1
+.param finj=2.45e9 ainj=2m tkick=6n iq_sign=-1
 .include benches/kick.spice
 
 .control
@@ -19,20 +19,22 @@ set wr_vecnames
 save v(ip) v(in) v(qp) v(qn) i(vsup) v(vdd)
 
 * band 8
-alterparam finj = 2.40e9
+alterparam finj = 2.33e9
 reset
-tran 5p 62n
-meas tran isup avg i(vsup) from=40n to=62n
-meas tran vsupply avg v(vdd) from=40n to=62n
+tran 5p 90n
+meas tran isup avg i(vsup) from=60n to=90n
+meas tran vsupply avg v(vdd) from=60n to=90n
 let power = -isup*vsupply*1e3
 echo "power_mw = $&power"
 wrdata osc_band8.txt v(ip)-v(in) v(qp)-v(qn)
 
 * band 0
 alterparam band3 = 0
-alterparam finj = 2.75e9
+alterparam icur1 = 1
+alterparam icur2 = 0
+alterparam finj = 2.65e9
 reset
-tran 5p 62n
+tran 5p 90n
 wrdata osc_band0.txt v(ip)-v(in) v(qp)-v(qn)
 
 * band 15
@@ -40,9 +42,10 @@ alterparam band0 = 1
 alterparam band1 = 1
 alterparam band2 = 1
 alterparam band3 = 1
-alterparam finj = 2.15e9
+alterparam icur2 = 1
+alterparam finj = 2.13e9
 reset
-tran 5p 62n
+tran 5p 90n
 wrdata osc_band15.txt v(ip)-v(in) v(qp)-v(qn)
 .endc
 .end

@@ -38,7 +38,8 @@ alterparam band0 = 0
 alterparam band1 = 0
 alterparam band2 = 0
 alterparam band3 = 0
-alterparam icur1 = 0
+alterparam icur1 = 1
+alterparam icur2 = 0
 reset
 tran 5p 50n
 wrdata startup_band0.txt v(ip)-v(in) v(qp)-v(qn)

@@ -1,4 +1,4 @@
-.subckt bias iref en vbp vmir vtop vbn vdd vss
+.subckt bias iref en vbp vmir vbn vdd vss
 
 * enable
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -41,21 +41,11 @@ xsinkc3 sinksw ncas sink3 vss sg13_lv_nmos w=4u l=0.5u ng=1
 xsink3 sink3 nline vss vss sg13_lv_nmos w=4u l=1u ng=1
 xsinksw vbp en sinksw vss sg13_lv_nmos w=8u l=0.13u ng=2
 
-* replica of the bank drain voltage
-* vtop is filtered against the core's ripple at twice the oscillation frequency. the replica device
-* sits one vsg below vtopf and the cascode one vsg above its gate, so vmir follows vtop. the replica
-* runs at twice the cascode's current density, which biases vmir low by 10 to 100 mV in a static run,
-* because vmir above vtop lets the replica loop latch with the banks deep in triode (the mirror unit
-* then reads less current than a bank unit). the hold capacitor keeps vbp's fall at enable from
-* pulling the cascode gate far below ground.
-xfilt vtop vtopf vss rppd w=1u l=3.6u
-xfiltc vtopf vss cap_cmim w=26u l=26u
-xrepl vc vc vtopf vdd sg13_lv_pmos w=3.2u l=0.5u ng=1
-xrsink vc nline rsinksw vss sg13_lv_nmos w=2.4u l=1u ng=1
-xrsinksw rsinksw en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xvcoff vc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xvchold vc vss cap_cmim w=10u l=10u
-xcasc vbp vc vmir vdd sg13_lv_pmos w=48u l=0.5u ng=8
+* mirror unit drain, one resistor drop below its gate
+* the bank units sit at 0.2 to 0.4 V source-drain once the core oscillates. 1.25 k at 200 uA holds
+* the mirror unit near that instead of at its own vsg, without a loop on the core's top node (an
+* earlier replica loop on the i core's top node loaded one core only and settled for tens of ns).
+xlevel vmir vbp vss rppd w=1u l=4.5u
 
 * park vbp at vdd while disabled
 xpark vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -64,7 +54,7 @@ xpark vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * vbp starts at vdd and the 200 uA sink alone would take over 10 ns to slew the banks' gates. the kick
 * device pulls vbp down until the sense device, a scaled copy of the bank unit, carries its sink current,
 * which happens slightly above vbp's final value, and the mirror loop settles the rest.
-xsense sense vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xsense sense vbp vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1
 xssink sense nline ssinksw vss sg13_lv_nmos w=1u l=1u ng=1
 xssinksw ssinksw en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsclr sense enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -2,8 +2,8 @@
 
 .subckt qvco vdd vss vtune iref en band0 band1 band2 band3 var0 var1 var2 icur0 icur1 icur2 ip in qp qn
 
-xcore ip0 in0 qp0 qn0 vbp vmir vtop icur0 icur1 icur2 vdd vss qvco_core
-xbias iref en vbp vmir vtop vbn vdd vss bias
+xcore ip0 in0 qp0 qn0 vbp vmir icur0 icur1 icur2 vdd vss qvco_core
+xbias iref en vbp vmir vbn vdd vss bias
 
 * i tank
 xli ip0 in0 ind_q10

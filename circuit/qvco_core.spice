@@ -1,9 +1,7 @@
-* qvco_core: both complementary cores, coupling pairs, current banks and their mirror unit
-
-.subckt qvco_core ip0 in0 qp0 qn0 vbp vmir vtop icur0 icur1 icur2 vdd vss
+.subckt qvco_core ip0 in0 qp0 qn0 vbp vmir icur0 icur1 icur2 vdd vss
 
 * i core
-xcorei ip0 in0 qp0 qn0 vtop vbp g0 g1 g2 vdd vss qvco_half
+xcorei ip0 in0 qp0 qn0 vtopi vbp g0 g1 g2 vdd vss qvco_half
 * q core, coupling gates crossed
 xcoreq qp0 qn0 in0 ip0 vtopq vbp g0 g1 g2 vdd vss qvco_half
 
@@ -78,10 +76,10 @@ xc2c on gcn vss vss sg13_lv_nmos w=10.5u l=0.3u ng=3
 xc2d on gcn vss vss sg13_lv_nmos w=10.5u l=0.3u ng=3
 
 * coupling lag
-* about 850 ohm against the coupling gates: tan(phi) near 1 at 2.45 GHz,
+* about 700 ohm against the coupling gates: tan(phi) near 0.8 at 2.45 GHz,
 * so sin(phi) stays above m down to 2.15 GHz and the q-leads-i mode decays
-xrc1 cp gcp vss rppd w=1u l=3u
-xrc2 cn gcn vss rppd w=1u l=3u
+xrc1 cp gcp vss rppd w=1u l=2.4u
+xrc2 cn gcn vss rppd w=1u l=2.4u
 
 .ends qvco_half
 

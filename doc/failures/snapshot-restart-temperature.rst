@@ -1,0 +1,40 @@
+Snapshot restart runs at 27 C
+=============================
+
+Symptom
+-------
+
+The pnoise bench at the slow corner and 105 C (BAND 7, VAR 4, ICUR 4, VTUNE
+0.65 V, 8 ps step) stopped at the restart tracking check of
+``tools/pnoise.py --restart snapshot``. Over 20 cycles the restart with no
+injection was 60.75 degrees and 7.07 % away from the saved run, against limits
+of 0.1 degrees and 0.1 %. The restart oscillated at 2.500 GHz where the saved
+run was at 2.477 GHz, and its first time point already had the core
+common-mode nodes 42 mV away from the saved run. The uic restart of the same
+state fails too (68.2 degrees, 75 %), because the PSP internal nodes are not
+restored.
+
+Cause
+-----
+
+After ``snload``, ngspice-45 resumes the transient with every device evaluated
+at the default 27 C, although the log still reports ``TEMP = 105``. A deck of
+one built-in resistor with ``tc1 = 0.01`` and a capacitor at ``.temp 105``
+shows it: after ``snload`` and ``resume`` its waveform is 106 mV (of a 0.26 V
+swing) away from the saved run and within 39 uV of a plain run at 27 C. The
+same deck, and the kit's ``rhigh`` and ``sg13_lv_nmos`` devices, restart exactly
+at 27 C, which is why the estimator's kit test, run at 27 C, passes. An
+``option temp`` command after ``snload``, or in the ``.spiceinit``, changes
+nothing. Setting an instance's own temperature after ``snload`` (``alter
+@r1[temp]=105``) corrects that one instance only.
+
+Fix
+---
+
+No fix is in place, so the bench exits with the tracking error and prints no
+estimate at 105 C. The tracking check is what stops the wrong figure, so it
+must stay on. The estimator needs a restart that holds the circuit
+temperature, for example by repeating the deterministic start of the steady
+state in every injection run instead of restoring a saved state. A pytest case
+at a temperature other than 27 C is also needed, so that the snapshot restart
+is tested where sign-off uses it.
