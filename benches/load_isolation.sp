@@ -15,15 +15,18 @@ qvco load isolation: macro supply power at BAND 8 with the latch tails at 300 uA
 save i(vsup) v(vdd)
 tran 5p 30n
 meas tran isup_nominal avg i(vsup) from=15n to=30n
+meas tran vsupply avg v(vdd) from=15n to=30n
+let power_mw = -isup_nominal*vsupply*1e3
+echo "power_nominal_mw = $&power_mw"
+* a reset starts a new plot, so the first figure is carried in a variable
+set nominal = "$&isup_nominal"
 
 alterparam load_itail = 600u
 reset
 tran 5p 30n
 meas tran isup_doubled avg i(vsup) from=15n to=30n
 
-let power_mw = -isup_nominal*v(vdd)[0]*1e3
-let delta = abs(isup_doubled/isup_nominal - 1)*100
-echo "power_nominal_mw = $&power_mw"
+let delta = abs(isup_doubled/$nominal - 1)*100
 echo "power_delta_pct = $&delta"
 .endc
 .end

@@ -18,13 +18,14 @@ TARGET_TOLERANCE = 0.01
 BAND_HINT = {"slow": 6}
 BAND_STEP = 35e6
 SEARCH_VTUNE = (0.3, 0.9)
-SEARCH_STOP = 14e-9
+SEARCH_STOP = 18e-9
+SEARCH_STEP = 8e-12
 SEARCH_ROUNDS = 3
 
 TANKS = [("xdut.ip0", "xdut.in0"), ("xdut.qp0", "xdut.qn0")]
 INDUCTORS = ["l.xdut.xli.l1", "l.xdut.xlq.l1"]
 
-STEP = 8e-12
+STEP = 4e-12
 STOP = 25e-9
 RECORD_START = 10e-9
 CHARGE = 10e-15
@@ -54,7 +55,7 @@ def spiceinit_lines():
 
 def frequency_at(setup, header, netlist, band, vtune):
     circuit = circuit_text(header, netlist, band, vtune)
-    trial = pnoise.Setup(circuit=circuit, tanks=TANKS, inductors=[], step=setup.step,
+    trial = pnoise.Setup(circuit=circuit, tanks=TANKS, inductors=[], step=SEARCH_STEP,
                          stop=SEARCH_STOP, charge=setup.charge, noise_band=NOISE_BAND,
                          workdir=setup.workdir, spiceinit=setup.spiceinit)
     body = pnoise.source_lines(TANKS, ["0"] * len(TANKS))
@@ -67,8 +68,13 @@ def frequency_at(setup, header, netlist, band, vtune):
     return pnoise.carrier(vectors["time"], pnoise.differential(vectors, TANKS[0]))
 
 
+def interpolate(ends):
+    (vtune_low, low), (vtune_high, high) = ends
+    return round(vtune_low + (TARGET - low) / (high - low) * (vtune_high - vtune_low), 3)
+
+
 def search(setup, header, netlist, band):
-    # both vtune ends of one band per round, then a straight-line fit
+    # both vtune ends of one band per round, then two straight-line fits
     tried = set()
     for _ in range(SEARCH_ROUNDS):
         tried.add(band)
@@ -77,9 +83,12 @@ def search(setup, header, netlist, band):
         print(f"pnoise: search BAND {band}: {low / 1e9:.4f} GHz at {SEARCH_VTUNE[0]} V, "
               f"{high / 1e9:.4f} GHz at {SEARCH_VTUNE[1]} V")
         if low <= TARGET <= high:
-            fraction = (TARGET - low) / (high - low)
-            vtune = SEARCH_VTUNE[0] + fraction * (SEARCH_VTUNE[1] - SEARCH_VTUNE[0])
-            return band, round(vtune, 3)
+            ends = [(SEARCH_VTUNE[0], low), (SEARCH_VTUNE[1], high)]
+            vtune = interpolate(ends)
+            middle = frequency_at(setup, header, netlist, band, vtune)
+            print(f"pnoise: search BAND {band}: {middle / 1e9:.4f} GHz at {vtune} V")
+            ends[0 if middle < TARGET else 1] = (vtune, middle)
+            return band, interpolate(ends)
         middle = (low + high) / 2
         shift = max(1, round(abs(middle - TARGET) / BAND_STEP))
         # a higher band code adds capacitance and lowers the frequency
