@@ -23,8 +23,8 @@ Findings of the first review
      - A noise start can end with Q leading I, because both phase sequences solve the linear
        model with the same gain.
      - high
-     - A series rppd of about 850 ohm at each coupling gate lags the coupling path, so the
-       Q-leads-I mode decays at every corner and in every band.
+     - A series rppd of about 700 ohm at each coupling gate lags the coupling path (tan(phi)
+       near 0.8 at 2.45 GHz), so the Q-leads-I mode decays at every corner and in every band.
      - osc starts each run in the wrong mode at BAND 0, 8 and 15 and reports the lead angle
        farthest from +90 degrees (function_tt, function). startup reports the sign of the lead
        after a noise start.
@@ -91,7 +91,8 @@ Findings of the first review
      - Power read from a supply that also feeds the loads.
      - medium
      - The latch loads have their own supply.
-     - osc reads the macro's own supply. The doubled-load run is not made yet and is listed.
+     - osc reads the macro's own supply. load_isolation doubles the latch tails at tt and
+       prints the change of the macro's supply power (row load_isolation).
    * - R11
      - The amplitude budget is too high at the low bands.
      - medium
@@ -128,8 +129,8 @@ Cases of the second review
      - An RC lag shrinks toward the low bands, so the wrong sequence could stay locked there
        while osc, run at BAND 8 alone, passes.
      - high
-     - The lag is sized for tan(phi) near 1 at 2.45 GHz, so sin(phi) stays above m = 0.4 at
-       2.06 GHz.
+     - The lag is sized for tan(phi) near 0.8 at 2.45 GHz, so by the RC estimate sin(phi) is
+       still about 0.56 at 2.06 GHz, above m = 0.4.
      - osc starts in the wrong mode at BAND 0, 8 and 15 at every corner and reports the lead
        angle farthest from +90 degrees. Power stays at BAND 8.
    * - Q2

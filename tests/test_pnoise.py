@@ -64,15 +64,25 @@ def tank_amplitude(folder):
     return (signal[window].max() - signal[window].min()) / 2
 
 
-def test_rlc_tank_matches_closed_form(tmp_path):
+def saved_amplitude(folder):
+    vectors = pnoise.read_raw(folder / "saved" / "run.raw")
+    signal = vectors["v(tp)"] - vectors["v(tn)"]
+    time = vectors["time"]
+    rising = waveform.crossings(time, signal)
+    window = (time >= rising[-11]) & (time <= rising[-1])
+    return (signal[window].max() - signal[window].min()) / 2
+
+
+@pytest.mark.parametrize("mode", ["uic", "sequence"])
+def test_rlc_tank_matches_closed_form(tmp_path, mode):
     # A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators",
     # section on the LC oscillator example: with a sinusoidal ISF (rms 1/sqrt 2), q_max = C V0
     # and the resistor's 4kT/R across the tank,
     #   L(dw) = 10 log10( kT / (R C^2 V0^2 dw^2) ),
     # which is Leeson's formula with F = 1.
-    setup = setup_for(tmp_path)
+    setup = setup_for(tmp_path, restart_mode=mode)
     result = pnoise.estimate(setup)
-    amplitude = tank_amplitude(setup.workdir)
+    amplitude = tank_amplitude(setup.workdir) if mode == "uic" else saved_amplitude(setup.workdir)
     omega = 2 * math.pi * OFFSET
     expected = 10 * math.log10(BOLTZMANN * KELVIN / (
         RESISTANCE * CAPACITANCE ** 2 * amplitude ** 2 * omega ** 2))
@@ -253,6 +263,32 @@ def test_snapshot_restart_agrees_with_uic_restart(tmp_path):
     assert np.max(np.abs(difference)) < 0.02 * np.max(np.abs(restored.tanks[0].sensitivity))
 
 
+def test_sequence_agrees_with_uic_restart(tmp_path):
+    restored = pnoise.estimate(setup_for(tmp_path, name="uic"))
+    sequence = pnoise.estimate(setup_for(tmp_path, name="sequence", restart_mode="sequence"))
+    # before its first pulse each injected run is the saved run with no injection
+    assert sequence.tracking.phase_deg < 0.1
+    assert sequence.tracking.amplitude < 1e-3
+    assert abs(sequence.phase_noise_dbc - restored.phase_noise_dbc) < 0.1
+    difference = sequence.tanks[0].sensitivity - restored.tanks[0].sensitivity
+    assert np.max(np.abs(difference)) < 0.02 * np.max(np.abs(restored.tanks[0].sensitivity))
+
+
+def test_sequence_run_too_short_fails(tmp_path):
+    with pytest.raises(pnoise.EstimatorError, match="saved run too short"):
+        pnoise.estimate(setup_for(tmp_path, restart_mode="sequence", pulses_per_run=16))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rms_over_unequal_phases(order):
+    # samples of cos at unequal spacing, in both orders: the rms of a cosine is 1/sqrt 2
+    phases = np.array([0.0, 0.03, 0.06, 0.09, 0.2, 0.35, 0.5, 0.65, 0.8, 0.91, 0.94, 0.97])[::order]
+    values = np.cos(2 * math.pi * phases)
+    assert pnoise.rms_periodic(phases, values) == pytest.approx(1 / math.sqrt(2), rel=0.03)
+    # a plain mean of squares would weight the crowded samples near phase 0 too much
+    assert math.sqrt(np.mean(values ** 2)) > 1.05 / math.sqrt(2)
+
+
 def test_spiceinit_copied_into_every_run(tmp_path):
     folder = tmp_path / "init"
     folder.mkdir()
@@ -270,7 +306,7 @@ def test_missing_spiceinit_fails(tmp_path):
         pnoise.estimate(setup_for(tmp_path, spiceinit=tmp_path / "absent"))
 
 
-def kit_oscillator(tmp_path):
+def kit_oscillator(tmp_path, temperature=27):
     # NMOS cross-coupled pair of the kit's PSP devices on a tank with series-R inductors
     models = Path(os.environ.get("PDK_ROOT", "/absent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     library = models / "models" / "cornerMOSlv.lib"
@@ -284,6 +320,7 @@ def kit_oscillator(tmp_path):
     circuit = f"""nmos cross-coupled lc oscillator
 .lib {library} mos_tt
 .options method=gear reltol=1e-4
+.temp {temperature}
 vdd vdd 0 1.2
 la vdd ma 1.5n
 ra ma tp 2.3
@@ -320,6 +357,31 @@ def test_kit_devices(tmp_path, mode):
         assert result.tracking.amplitude < 1e-3
         assert -140 < result.phase_noise_dbc < -100
         assert result.tanks[0].sensitivity[0] > 0
+
+
+def kit_setup(tmp_path, mode, temperature):
+    circuit, folder = kit_oscillator(tmp_path, temperature)
+    return pnoise.Setup(
+        circuit=circuit, tanks=[("tp", "tn")], inductors=["la", "lb"], step=STEP, stop=60e-9,
+        charge=2e-15, noise_band=BAND, workdir=tmp_path / "runs", record_start=30e-9,
+        start_ic={"tp": 1.3, "tn": 1.1}, jobs=2, spiceinit=folder, restart_mode=mode)
+
+
+def test_kit_snapshot_at_105_c_does_not_track(tmp_path):
+    # ngspice-45 resumes a snapshot with its devices at 27 C, so away from 27 C the restart
+    # must be caught by the tracking check and give no estimate
+    with pytest.raises(pnoise.EstimatorError, match="does not track"):
+        pnoise.estimate(kit_setup(tmp_path, "snapshot", 105))
+
+
+def test_kit_sequence_at_105_c(tmp_path):
+    setup = kit_setup(tmp_path, "sequence", 105)
+    setup.stop = 80e-9
+    result = pnoise.estimate(setup)
+    assert result.tracking.phase_deg < 0.1
+    assert result.tracking.amplitude < 1e-3
+    assert -140 < result.phase_noise_dbc < -100
+    assert result.tanks[0].sensitivity[0] > 0
 
 
 def test_cli_with_included_netlist(tmp_path):

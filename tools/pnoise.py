@@ -61,6 +61,7 @@ class Setup:
     measure_cycles: int = 10
     pulse_fraction: float = 0.02
     restart_mode: str = "uic"
+    pulses_per_run: int = 4
     noise_points: int = 13
     ngspice: str = "ngspice"
 
@@ -491,10 +492,13 @@ def estimate(setup):
         raise EstimatorError("no tank node pair given")
     Path(setup.workdir).mkdir(parents=True, exist_ok=True)
 
+    if setup.restart_mode == "sequence":
+        return estimate_sequence(setup)
     following = max(setup.track_cycles, setup.settle_cycles + setup.measure_cycles + 3) + 2
     snapshot = setup.restart_mode == "snapshot"
     if setup.restart_mode not in ("uic", "snapshot"):
-        raise EstimatorError(f"restart mode {setup.restart_mode!r}: expected uic or snapshot")
+        raise EstimatorError(
+            f"restart mode {setup.restart_mode!r}: expected uic, snapshot or sequence")
 
     # steady state
     if snapshot:
@@ -594,13 +598,31 @@ def estimate(setup):
     outcomes = parallel(setup, inject, jobs)
     densities = parallel(setup, lambda index: noise_density(setup, index),
                          range(len(setup.tanks)))
+    phases = [job[1] / setup.phases for job in jobs]
+    rows = [(job[0], phase, shift, spread)
+            for job, phase, (shift, spread) in zip(jobs, phases, outcomes)]
+    return combine(setup, rows, densities, amplitudes, frequency, worst, state[2], len(state[0]))
 
+
+def rms_periodic(phases, values):
+    """rms over one period of samples at the given phase fractions (0 to 1), by trapezoids."""
+    order = np.argsort(phases)
+    phases, values = np.asarray(phases)[order], np.asarray(values)[order]
+    gaps = np.diff(np.concatenate([phases, [phases[0] + 1]]))
+    # each sample holds half of the gap on either side of it
+    weights = (gaps + np.roll(gaps, 1)) / 2
+    return float(np.sqrt(np.sum(weights * values ** 2) / np.sum(weights)))
+
+
+def combine(setup, rows, densities, amplitudes, frequency, worst, unrestored, restored):
+    """rows: (tank index, phase fraction, phase shift in rad, scatter in rad) per injection."""
     tanks = []
     total = 0.0
     for tank_index, tank in enumerate(setup.tanks):
-        rows = [outcome for job, outcome in zip(jobs, outcomes) if job[0] == tank_index]
-        shifts = np.array([row[0] for row in rows])
-        scatter = max(row[1] for row in rows)
+        mine = [row for row in rows if row[0] == tank_index]
+        shifts = np.array([row[2] for row in mine])
+        phases = np.array([row[1] for row in mine])
+        scatter = max(row[3] for row in mine)
         sensitivity = shifts / setup.charge
         if not np.all(np.isfinite(sensitivity)):
             raise EstimatorError(f"tank {tank}: NaN in the sensitivity")
@@ -612,15 +634,134 @@ def estimate(setup):
         if abs(balance) > BALANCE_LIMIT * amplitudes[tank_index]:
             raise EstimatorError(
                 f"tank {tank}: operating point is not balanced ({balance:.4g} V across the tank)")
-        rms = float(np.sqrt(np.mean(sensitivity ** 2)))
+        rms = rms_periodic(phases, sensitivity)
         total += rms ** 2 * density / (2 * (2 * math.pi * setup.offset) ** 2)
         tanks.append(TankResult(tank, sensitivity, rms, density, balance, scatter))
 
     phase_noise = 10 * math.log10(total)
     if not math.isfinite(phase_noise):
         raise EstimatorError("phase noise is not finite")
-    return Estimate(phase_noise, frequency, setup.offset, worst, tanks, state[2],
-                    len(state[0]))
+    return Estimate(phase_noise, frequency, setup.offset, worst, tanks, unrestored, restored)
+
+
+# sequence mode: no restart. ngspice-45 resumes a snapshot with its devices at 27 C whatever
+# the run's temperature, and .ic can't set the kit's internal MOS nodes, so at other
+# temperatures the steady state is not restored: the pulses go one after another into one
+# long run, and each is judged against a twin run with no injection (the saved run).
+
+def sequence_run(setup, name, sources, stop):
+    body = source_lines(setup.tanks, sources) + ic_lines(setup.start_ic)
+    uic = " uic" if setup.start_uic else ""
+    control = [save_line(setup.tanks),
+               f"tran {setup.step:.6e} {stop:.6e} {setup.record_start:.6e} {setup.step:.6e}{uic}",
+               "write run.raw"]
+    folder, _ = run(setup, name, deck(setup, body, control))
+    return read_raw(folder / "run.raw")
+
+
+def sequence_plan(setup, reference, frequency):
+    """Pulse centres for every tank and run: (tank, run, [(phase index, centre), ...])."""
+    period = 1 / frequency
+    spacing = setup.settle_cycles + setup.measure_cycles + 1
+    signal = differential(reference, setup.tanks[0])
+    rising = crossings(reference["time"], signal)
+    first = np.nonzero(rising >= setup.record_start + (setup.measure_cycles + 2) * period)[0]
+    if len(first) == 0:
+        raise EstimatorError("saved run too short: no cycle for the window before the pulses")
+    first = int(first[0])
+    per_run = max(1, setup.pulses_per_run)
+    groups = [list(range(start, min(start + per_run, setup.phases)))
+              for start in range(0, setup.phases, per_run)]
+    plan = []
+    for tank_index in range(len(setup.tanks)):
+        for run_index, group in enumerate(groups):
+            pulses = []
+            for order, phase in enumerate(group):
+                cycle = first + order * spacing
+                if cycle + spacing + 1 >= len(rising):
+                    raise EstimatorError(
+                        f"saved run too short: {len(group)} pulses of {spacing} cycles each "
+                        "must fit after the window before the pulses")
+                local = rising[cycle + 1] - rising[cycle]
+                pulses.append((phase, rising[cycle] + phase * local / setup.phases))
+            plan.append((tank_index, run_index, pulses))
+    return plan
+
+
+def pulse_train(pulses, width, charge, stop):
+    points = ["0 0"]
+    for _, center in pulses:
+        height = 2 * charge / width
+        points += [f"{center - width / 2:.9e} 0", f"{center:.9e} {height:.9e}",
+                   f"{center + width / 2:.9e} 0"]
+    points.append(f"{stop:.9e} 0")
+    return f"pwl({' '.join(points)})"
+
+
+def estimate_sequence(setup):
+    reference = sequence_run(setup, "saved", idle_sources(setup), setup.stop)
+    signal = differential(reference, setup.tanks[0])
+    frequency = carrier(reference["time"], signal)
+    period = 1 / frequency
+    plan = sequence_plan(setup, reference, frequency)
+    width = setup.pulse_fraction * period
+    amplitudes = [np.max(np.abs(differential(reference, tank))) for tank in setup.tanks]
+
+    def inject(item):
+        tank_index, run_index, pulses = item
+        stop = min(setup.stop, pulses[-1][1] + (setup.settle_cycles + setup.measure_cycles + 1)
+                   * period)
+        # the same idle source as the saved run, so that both take the same steps up to the
+        # first pulse
+        sources = idle_sources(setup)
+        sources[tank_index] = pulse_train(pulses, width, setup.charge, setup.stop)
+        name = f"inject_tank{tank_index + 1}_run{run_index + 1:02d}"
+        vectors = sequence_run(setup, name, sources, stop)
+        tank = setup.tanks[tank_index]
+        saved = differential(reference, tank)
+        injected = differential(vectors, tank)
+        base = edges(reference["time"], saved)
+        shifted = edges(vectors["time"], injected)
+
+        # the window before the first pulse: the injected run must track the saved run
+        before = pulses[0][1] - (setup.measure_cycles + 1) * period
+        after = vectors["time"] >= before
+        track = tracking(reference["time"], saved, vectors["time"][after] - before,
+                         injected[after], before, frequency, setup.measure_cycles)
+        window = base[(base >= before) & (base <= before + setup.measure_cycles * period)]
+        previous, previous_spread, _ = matched_shift(window, shifted)
+        rows = []
+        for phase, center in pulses:
+            start = center + setup.settle_cycles * period
+            window = base[(base >= start) & (base <= start + setup.measure_cycles * period)]
+            if len(window) < setup.measure_cycles:
+                raise EstimatorError(f"{name}: too few crossings in the measuring window")
+            shift, spread, _ = matched_shift(window, shifted)
+            # the injected run lags the saved one by the earlier shifts, so the pulse's phase
+            # is taken against the injected run's own crossing
+            rising = crossings(reference["time"], saved)
+            last = rising[rising <= center - previous]
+            fraction = ((center - previous - last[-1]) * frequency) % 1 if len(last) else \
+                phase / setup.phases
+            # a crossing that comes earlier is a phase advance
+            rows.append((tank_index, fraction, -2 * math.pi * frequency * (shift - previous),
+                         2 * math.pi * frequency * math.hypot(spread, previous_spread)))
+            previous, previous_spread = shift, spread
+        return rows, track
+
+    results = parallel(setup, inject, plan)
+    densities = parallel(setup, lambda index: noise_density(setup, index),
+                         range(len(setup.tanks)))
+    rows = [row for result in results for row in result[0]]
+    worst = Tracking(max(result[1].phase_deg for result in results),
+                     max(result[1].amplitude for result in results), setup.measure_cycles)
+    if worst.phase_deg > TRACK_PHASE_DEG or worst.amplitude > TRACK_AMPLITUDE:
+        raise EstimatorError(
+            f"an injected run does not track the saved run before its first pulse over "
+            f"{setup.measure_cycles} cycles: phase error {worst.phase_deg:.4f} deg (limit "
+            f"{TRACK_PHASE_DEG}), amplitude error {100 * worst.amplitude:.4f}% (limit "
+            f"{100 * TRACK_AMPLITUDE:g}%)")
+    return combine(setup, rows, densities, amplitudes, frequency, worst, [], 0)
 
 
 # command line
@@ -628,7 +769,10 @@ def estimate(setup):
 def report(result, setup):
     print("pnoise: phase-noise estimate from the impulse sensitivity function (charge injection "
           f"at {setup.phases} phases) and .noise at the balanced operating point")
-    if setup.restart_mode == "snapshot":
+    if setup.restart_mode == "sequence":
+        print(f"pnoise: no restart: {setup.pulses_per_run} pulses a run, one after another in "
+              "the steady state, each judged against a saved run with no injection")
+    elif setup.restart_mode == "snapshot":
         print("pnoise: restarts resume an ngspice snapshot of the steady state")
     else:
         print(f"pnoise: restarts use uic with {result.restored} node voltages and "
@@ -683,8 +827,10 @@ def main(argv=None):
     parser.add_argument("--settle-cycles", type=int, default=5)
     parser.add_argument("--measure-cycles", type=int, default=10)
     parser.add_argument("--track-cycles", type=int, default=20)
-    parser.add_argument("--restart", choices=("uic", "snapshot"), default="uic",
-                        help="restore by .ic and inductor ic= with uic, or by snsave and snload")
+    parser.add_argument("--restart", choices=("uic", "snapshot", "sequence"), default="uic",
+                        help="restore by .ic and inductor ic= with uic, or by snsave and snload; "
+                        "sequence: no restart, pulses one after another in one long run")
+    parser.add_argument("--pulses-per-run", type=int, default=4)
     arguments = parser.parse_args(argv)
 
     try:
@@ -709,7 +855,8 @@ def main(argv=None):
             start_uic=arguments.start_uic, phases=arguments.phases, offset=arguments.offset,
             jobs=arguments.jobs, spiceinit=arguments.spiceinit,
             track_cycles=arguments.track_cycles, settle_cycles=arguments.settle_cycles,
-            measure_cycles=arguments.measure_cycles, restart_mode=arguments.restart)
+            measure_cycles=arguments.measure_cycles, restart_mode=arguments.restart,
+            pulses_per_run=arguments.pulses_per_run)
         result = estimate(setup)
     except EstimatorError as error:
         print(f"pnoise: error: {error}", file=sys.stderr)

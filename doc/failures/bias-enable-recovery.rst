@@ -21,3 +21,8 @@ These changes brought the settling of VBP to its 1 % band from 29 ns to 21 ns at
 tt and 15.6 ns at fast, still against 8 ns. At 8 ns VBP is about 8 % below its final value. The
 remaining tail comes from the cascode gate, which follows vtop through the ripple filter and the
 replica device, and from the replica loop through the banks and vtop. This is open.
+
+Later change: with the replica loop and its cascode-gate replica removed (see the note on the
+bias replica loop), the slow tail is no longer the replica. The startup bench at slow still reads
+VBP settling to 1 % after 20.4 ns, because VBP returns only once the core current has settled with
+the oscillation amplitude; the row vbp_settling stays listed.

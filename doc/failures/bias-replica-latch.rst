@@ -22,3 +22,8 @@ The loop from vbp through the banks and vtop back to vmir still has positive gai
 the bank unit's output conductance times the top node's resistance. It stays well below 1 only
 while the banks are saturated. The 24 um by 0.5 um unit at 200 uA needs about 0.3 V source-drain
 voltage for that, more than the 0.15 V that the core budget allows.
+
+Later change: the replica loop was removed. The mirror unit's drain now sits one resistor drop
+(rppd, about 1.25 kohm) below VBP, so no path runs from the core's top node back into the bias, and
+the positive-gain loop described above no longer exists. The bias bench and core_op read the bank
+units against the mirror unit with this level shift.
