@@ -23,17 +23,20 @@ SEARCH_STEP = 8e-12
 SEARCH_ROUNDS = 3
 
 TANKS = [("xdut.ip0", "xdut.in0"), ("xdut.qp0", "xdut.qn0")]
-INDUCTORS = ["l.xdut.xli.l1", "l.xdut.xlq.l1"]
 
+# sequential injection: one saved run with no injection, then for each tank runs of
+# PULSES_PER_RUN pulses one after another, each pulse SETTLE + MEASURE + 1 cycles after the last;
+# STOP holds the first pulse (after RECORD_START and a window of MEASURE cycles) and four more spacings
 STEP = 4e-12
-STOP = 25e-9
+STOP = 44e-9
 RECORD_START = 10e-9
+PULSES_PER_RUN = 4
 CHARGE = 10e-15
 NOISE_BAND = (2.40e9, 2.50e9)
 SETTLE_CYCLES = 8
-MEASURE_CYCLES = 10
+MEASURE_CYCLES = 8
 TRACK_CYCLES = 20
-JOBS = 2
+JOBS = 4
 
 
 def environment(name):
@@ -152,11 +155,12 @@ def main(argv=None):
         (workdir / "pnoise_circuit.cir").write_text(circuit)
 
         setup = pnoise.Setup(
-            circuit=circuit, tanks=TANKS, inductors=INDUCTORS, step=arguments.step, stop=STOP,
+            circuit=circuit, tanks=TANKS, inductors=[], step=arguments.step, stop=STOP,
             charge=arguments.charge, noise_band=NOISE_BAND, workdir=workdir / "runs",
             record_start=RECORD_START, phases=arguments.phases, jobs=JOBS, spiceinit=workdir,
             track_cycles=TRACK_CYCLES, settle_cycles=SETTLE_CYCLES,
-            measure_cycles=MEASURE_CYCLES, restart_mode="snapshot")
+            measure_cycles=MEASURE_CYCLES, restart_mode="sequence",
+            pulses_per_run=PULSES_PER_RUN)
         result = pnoise.estimate(setup)
 
         error = result.carrier / TARGET - 1
@@ -180,7 +184,7 @@ def main(argv=None):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"pnoise: ngspice cpu time {children.ru_utime + children.ru_stime:.0f} s "
           f"on {JOBS} jobs")
-    print(f"pnoise_cpu_s = {time.monotonic() - started:.0f}")
+    print(f"pnoise_wall_s = {time.monotonic() - started:.0f}")
     return 0
 
 

@@ -8,8 +8,9 @@ qvco startup: EN 50% to 90% of the final buffer amplitude from tank noise, BAND 
 .param vtune_v=0.6 en_start=0 ten=2n
 .include benches/fixture.spice
 
-* tank noise seed, seeded and repeatable: 4 uA rms at a 5 ps step is about
-* 1.6e-22 A^2/Hz, the .noise density across a tank at the balanced point
+* tank noise seed, seeded and repeatable: 4 uA rms held for 5 ps is 2*(4 uA)^2*5 ps
+* = 1.6e-22 A^2/Hz one-sided at low frequency, the order of the .noise density across a
+* tank at the balanced point (3.2e-22 A^2/Hz printed by the pnoise bench at slow, 105 C)
 inoisei xdut.ip0 xdut.in0 dc 0 trrandom(2 5p 0 4u)
 inoiseq xdut.qp0 xdut.qn0 dc 0 trrandom(2 5p 0 4u)
 

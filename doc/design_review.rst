@@ -102,15 +102,20 @@ Findings of the first review
    * - R12
      - Phase-noise restarts lose the inductor current.
      - medium
-     - The restart keeps every node and device state (ngspice snapshot), because the kit's MOS
-       models have an internal gate node that .ic cannot set. A restart with no injection must
-       track the saved run.
-     - tests/test_pnoise.py and the pnoise bench's own tracking check.
+     - No restart at all in sign-off: the pnoise bench puts its 16 injections into four runs
+       per tank, one pulse after another in the steady state, and compares each run with a saved
+       run that has no injection. Before its first pulse each injection run must track the saved
+       run. A restart, uic with node voltages and both inductor currents or a snapshot of every
+       device state, holds at 27 C but not at 105 C, where ngspice resumes a snapshot with its
+       devices at 27 C (see the failure note on snapshot restarts).
+     - tests/test_pnoise.py (the closed-form RLC tank in both the restart and the sequential
+       mode, restarts with and without the inductor currents, a snapshot that fails to track and
+       a sequential run that tracks, both at 105 C) and the bench's own tracking check.
    * - R13
      - CI time: serial phase-noise runs past their time-out, faults uncounted.
      - medium
-     - Short injection runs from the saved state, near-quadrature starts, a fault aimed at osc
-       at typical.
+     - Four sequential injection runs per tank run side by side on four workers, near-quadrature
+       starts, faults aimed at osc at typical.
      - Times of pnoise, of one iq sample and of the whole CI run are recorded in the README.
 
 Cases of the second review

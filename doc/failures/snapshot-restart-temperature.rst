@@ -31,10 +31,15 @@ nothing. Setting an instance's own temperature after ``snload`` (``alter
 Fix
 ---
 
-No fix is in place, so the bench exits with the tracking error and prints no
-estimate at 105 C. The tracking check is what stops the wrong figure, so it
-must stay on. The estimator needs a restart that holds the circuit
-temperature, for example by repeating the deterministic start of the steady
-state in every injection run instead of restoring a saved state. A pytest case
-at a temperature other than 27 C is also needed, so that the snapshot restart
-is tested where sign-off uses it.
+The pnoise bench no longer restarts. In the estimator's sequence mode
+(``tools/pnoise.py --restart sequence``) every run starts from the same
+deterministic start as a saved run with no injection, takes the same time
+steps up to its first pulse, and then takes four pulses one after another,
+each 17 cycles after the last (8 to settle, 8 to measure, 1 spare). Each pulse's
+phase shift is the shift after it less the shift before it. The tracking
+check stays on: before its first pulse each injection run must agree with the
+saved run within 0.1 degrees and 0.1 %. Two kit tests at 105 C keep the case:
+a snapshot restart that must fail to track, and a sequential run that must
+track. At slow and 105 C the bench then gave -117.53 dBc/Hz at 1 MHz, carrier
+2.4589 GHz, tracking error 0 (signoff sim of the pnoise bench at slow,
+schematic).
