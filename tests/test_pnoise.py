@@ -55,17 +55,9 @@ def setup_for(tmp_path, charge=0.5e-15, inductors=INDUCTORS, name="runs", **extr
         start_ic={"tp": 0.2, "tn": -0.2}, start_uic=True, jobs=2, **extra)
 
 
-def tank_amplitude(folder):
-    vectors = pnoise.read_raw(folder / "settle" / "settle.raw")
-    signal = vectors["v(tp)"] - vectors["v(tn)"]
-    time = vectors["time"]
-    rising = waveform.crossings(time, signal)
-    window = (time >= rising[-11]) & (time <= rising[-1])
-    return (signal[window].max() - signal[window].min()) / 2
-
-
-def saved_amplitude(folder):
-    vectors = pnoise.read_raw(folder / "saved" / "run.raw")
+def tank_amplitude(raw):
+    """Amplitude over the last ten cycles of a run's raw file."""
+    vectors = pnoise.read_raw(raw)
     signal = vectors["v(tp)"] - vectors["v(tn)"]
     time = vectors["time"]
     rising = waveform.crossings(time, signal)
@@ -82,7 +74,8 @@ def test_rlc_tank_matches_closed_form(tmp_path, mode):
     # which is Leeson's formula with F = 1.
     setup = setup_for(tmp_path, restart_mode=mode)
     result = pnoise.estimate(setup)
-    amplitude = tank_amplitude(setup.workdir) if mode == "uic" else saved_amplitude(setup.workdir)
+    raw = "settle/settle.raw" if mode == "uic" else "saved/run.raw"
+    amplitude = tank_amplitude(setup.workdir / raw)
     omega = 2 * math.pi * OFFSET
     expected = 10 * math.log10(BOLTZMANN * KELVIN / (
         RESISTANCE * CAPACITANCE ** 2 * amplitude ** 2 * omega ** 2))
@@ -113,7 +106,7 @@ def test_sensitivity_sign_and_size(tmp_path):
     setup = setup_for(tmp_path)
     result = pnoise.estimate(setup)
     sensitivity = result.tanks[0].sensitivity
-    amplitude = tank_amplitude(setup.workdir)
+    amplitude = tank_amplitude(setup.workdir / "settle" / "settle.raw")
 
     # phase 0 is the rising crossing: charge added there advances the phase
     assert sensitivity[0] > 0
@@ -253,24 +246,15 @@ def test_tank_node_not_saved_fails(tmp_path):
         pnoise.differential(saved, ("tp", "nowhere"))
 
 
-def test_snapshot_restart_agrees_with_uic_restart(tmp_path):
+@pytest.mark.parametrize("mode", ["snapshot", "sequence"])
+def test_mode_agrees_with_uic_restart(tmp_path, mode):
     restored = pnoise.estimate(setup_for(tmp_path, name="uic"))
-    resumed = pnoise.estimate(setup_for(tmp_path, name="snapshot", restart_mode="snapshot"))
-    assert resumed.tracking.phase_deg < 0.1
-    assert resumed.tracking.amplitude < 1e-3
-    assert abs(resumed.phase_noise_dbc - restored.phase_noise_dbc) < 0.1
-    difference = resumed.tanks[0].sensitivity - restored.tanks[0].sensitivity
-    assert np.max(np.abs(difference)) < 0.02 * np.max(np.abs(restored.tanks[0].sensitivity))
-
-
-def test_sequence_agrees_with_uic_restart(tmp_path):
-    restored = pnoise.estimate(setup_for(tmp_path, name="uic"))
-    sequence = pnoise.estimate(setup_for(tmp_path, name="sequence", restart_mode="sequence"))
-    # before its first pulse each injected run is the saved run with no injection
-    assert sequence.tracking.phase_deg < 0.1
-    assert sequence.tracking.amplitude < 1e-3
-    assert abs(sequence.phase_noise_dbc - restored.phase_noise_dbc) < 0.1
-    difference = sequence.tanks[0].sensitivity - restored.tanks[0].sensitivity
+    other = pnoise.estimate(setup_for(tmp_path, name=mode, restart_mode=mode))
+    # a snapshot restart, or an injected run before its first pulse, is the saved run
+    assert other.tracking.phase_deg < 0.1
+    assert other.tracking.amplitude < 1e-3
+    assert abs(other.phase_noise_dbc - restored.phase_noise_dbc) < 0.1
+    difference = other.tanks[0].sensitivity - restored.tanks[0].sensitivity
     assert np.max(np.abs(difference)) < 0.02 * np.max(np.abs(restored.tanks[0].sensitivity))
 
 
