@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# signoff's workers: one a core
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := char ind capbank varbank bias cmlbuf divider core_op
 
@@ -14,7 +16,7 @@ pytest:
 
 signoff:
 	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

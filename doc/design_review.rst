@@ -157,6 +157,9 @@ Cases of the second review
      - I/Q error judged at BAND 8 only, although a fixed mismatch gives a larger error where the
        tank capacitance is least.
      - medium
-     - iq runs at BAND 1, the band that serves 2.60 GHz at 0.6 V. The comparison of bands with
-       the same seeds outside CI is not made yet.
-     - iq (iq_error); the band comparison is listed.
+     - iq runs at BAND 1, which at 0.6 V sits at 2.70 to 2.72 GHz at tt, above 2.60 GHz, so
+       its tank capacitance is less than that of any band a die uses for the link.
+     - iq (iq_error). Outside CI, a copy of the iq deck at BAND 8 (ICUR 4, 2.4 GHz kick) ran
+       with the same four mismatch seeds at tt (signoff sim, schematic): errors of 0.12, 1.73,
+       1.08 and 0.36 degrees at BAND 1 against 0.27, 1.25, 0.97 and 0.31 at BAND 8, so the
+       worst is 1.73 against 1.25. Four samples, not the twenty of the row.
