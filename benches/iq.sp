@@ -1,13 +1,13 @@
-qvco iq: I-to-Q error from 90 degrees at BAND 1, above the band that serves 2.60 GHz, one mismatch sample a run
+qvco iq: I-to-Q error from 90 degrees at BAND 0, at or above 2.60 GHz at every corner, one mismatch sample a run
 
 .include circuit/qvco.spice
 .include benches/loads/div2_load.spice
 .option method=gear reltol=1e-4
 
-* band 1 at 0.6 V runs at 2.70 to 2.72 GHz at tt, above 2.60 GHz, with less tank capacitance
-* than any band a die uses for the link, so a fixed mismatch gives a larger error than at the
-* lower bands (at tt, the same four seeds gave at most 1.73 deg here and 1.25 deg at BAND 8)
-.param band0=1 band1=0 band2=0 band3=0 var0=0 var1=0 var2=1 icur0=0 icur1=1 icur2=0
+* band 0 at 0.6 V: the least band capacitance, mid-slope on the varactors; a fixed mismatch
+* gives a larger error where the tank capacitance is less (design review Q4); band 1 at 0.6 V
+* sat at 2.56 GHz at fast, below 2.60 GHz, so band 0 is the one that bounds every corner
+.param band0=0 band1=0 band2=0 band3=0 var0=0 var1=0 var2=1 icur0=0 icur1=1 icur2=0
 .param vtune_v=0.6 en_start=1 ten=0
 .include benches/fixture.spice
 

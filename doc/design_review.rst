@@ -157,9 +157,13 @@ Cases of the second review
      - I/Q error judged at BAND 8 only, although a fixed mismatch gives a larger error where the
        tank capacitance is least.
      - medium
-     - iq runs at BAND 1, which at 0.6 V sits at 2.70 to 2.72 GHz at tt, above 2.60 GHz, so
-       its tank capacitance is less than that of any band a die uses for the link.
-     - iq (iq_error). Outside CI, a copy of the iq deck at BAND 8 (ICUR 4, 2.4 GHz kick) ran
-       with the same four mismatch seeds at tt (signoff sim, schematic): errors of 0.12, 1.73,
-       1.08 and 0.36 degrees at BAND 1 against 0.27, 1.25, 0.97 and 0.31 at BAND 8, so the
-       worst is 1.73 against 1.25. Four samples, not the twenty of the row.
+     - iq runs at BAND 0 and 0.6 V, the least band capacitance at mid-slope on the varactors.
+       Without mismatch (signoff sim, schematic) it sits at 2.825 GHz at slow and 2.601 GHz
+       at fast, and at 2.754 to 2.772 GHz over four samples at tt, so no corner serves 2.60
+       GHz with less tank capacitance at 0.6 V. BAND 1, where the bench first ran, sat at
+       2.563 GHz at fast, below 2.60 GHz, and was left.
+     - iq (iq_error). Outside CI, with the same four mismatch seeds at tt (signoff sim,
+       schematic): errors of 0.08, 1.73, 1.08 and 0.37 degrees at BAND 0 and 0.12, 1.73,
+       1.08 and 0.36 at BAND 1, against 0.27, 1.25, 0.97 and 0.31 at BAND 8 (a copy of the iq
+       deck at ICUR 4 with a 2.4 GHz kick), so the worst is 1.73 against 1.25. Four samples,
+       not the twenty of the row.
