@@ -158,10 +158,11 @@ Cases of the second review
        tank capacitance is least.
      - medium
      - iq runs at BAND 0 and 0.6 V, the least band capacitance at mid-slope on the varactors.
-       Without mismatch (signoff sim, schematic) it sits at 2.825 GHz at slow and 2.601 GHz
-       at fast, and at 2.754 to 2.772 GHz over four samples at tt, so no corner serves 2.60
-       GHz with less tank capacitance at 0.6 V. BAND 1, where the bench first ran, sat at
-       2.563 GHz at fast, below 2.60 GHz, and was left.
+       Without mismatch (signoff sim, schematic) it sits at 2.601 GHz at fast, and at 2.754
+       to 2.772 GHz over four samples at tt; at slow BAND 1 already sat at 2.825 GHz, and BAND
+       0 has less capacitance still. So no corner serves 2.60 GHz with less tank capacitance at
+       0.6 V. BAND 1, where the bench first ran, sat at 2.563 GHz at fast, below 2.60 GHz, and
+       was left.
      - iq (iq_error). Outside CI, with the same four mismatch seeds at tt (signoff sim,
        schematic): errors of 0.08, 1.73, 1.08 and 0.37 degrees at BAND 0 and 0.12, 1.73,
        1.08 and 0.36 at BAND 1, against 0.27, 1.25, 0.97 and 0.31 at BAND 8 (a copy of the iq

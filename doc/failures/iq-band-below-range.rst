@@ -10,6 +10,7 @@ did not bound the error there.
 Cause: the varactors' capacitance at 0.6 V moves with the corner (2.825 GHz at slow against
 2.563 GHz at fast at the same codes), and BAND 1 was chosen from the tt figure alone.
 
-Fix: iq runs at BAND 0 and 0.6 V, which sits at 2.601 GHz at fast and 2.825 GHz at slow without
-mismatch, and at 2.754 to 2.772 GHz over four samples at tt. With the same four seeds at tt, the
+Fix: iq runs at BAND 0 and 0.6 V, which sits at 2.601 GHz at fast without mismatch and at 2.754
+to 2.772 GHz over four samples at tt; at slow it has less capacitance than BAND 1, which already
+sat at 2.825 GHz. With the same four seeds at tt, the
 errors at BAND 0 and BAND 1 agree within 0.04 degrees (worst 1.73 at both).
