@@ -167,4 +167,7 @@ Cases of the second review
        schematic): errors of 0.08, 1.73, 1.08 and 0.37 degrees at BAND 0 and 0.12, 1.73,
        1.08 and 0.36 at BAND 1, against 0.27, 1.25, 0.97 and 0.31 at BAND 8 (a copy of the iq
        deck at ICUR 4 with a 2.4 GHz kick), so the worst is 1.73 against 1.25. Four samples,
-       not the twenty of the row.
+       not the twenty of the row. In the CI run of commit 94c9e9b the twenty samples a corner
+       sat at 2.750 to 2.772 GHz at tt, 2.877 to 2.894 GHz at slow and 2.595 to 2.611 GHz at
+       fast, so at fast the bench sits on 2.60 GHz within 0.2%; the worst error was 2.39
+       degrees, at fast.
