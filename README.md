@@ -75,7 +75,7 @@ scipy runs the measurement tools, and pytest runs their tests.
 
 | Run | Wall time | CPU time | Where it comes from |
 |---|---|---|---|
-| pnoise at slow, 105 C | 8 min 47 s (pnoise_wall_s = 527) | 1175 s of ngspice on 4 jobs | the same CI run (schematic) |
+| pnoise at slow, 105 C | 8 min 47 s (pnoise_wall_s = 527) | 1175 s of ngspice on 4 jobs | the CI run of commit 94c9e9b (schematic) |
 | one iq sample at tt | 2 min 45 s for 4 samples on 4 cores | 630 s for 4 samples, about 157 s a sample | `signoff sim signoff/qvco.toml iq --corner tt --samples 4 -j 4` (schematic) |
 | whole CI run | 41 min 11 s (ci_seconds = 2471): spec 2006 s, faults 448 s | | `bash .ci/run` on a clean clone of commit 94c9e9b, 8 cores, against a limit of 45 min and an aim of 30 |
 
