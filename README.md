@@ -62,7 +62,7 @@ Figures from the CI run of commit 94c9e9b on a clean clone (signoff run signoff/
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the macro at typical (osc and cover benches) and prints its figures |
+| `make sim` | runs the macro at typical (osc and cover benches) and prints its figures; about 9 minutes on 8 cores |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make blocks` | runs the block benches (device characterisation, inductor, banks, bias, buffer, divider, core operating point) at tt, slow and fast |
 
