@@ -35,7 +35,6 @@ CHARGE = 10e-15
 NOISE_BAND = (2.40e9, 2.50e9)
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 8
-TRACK_CYCLES = 20
 JOBS = 4
 
 
@@ -158,7 +157,7 @@ def main(argv=None):
             circuit=circuit, tanks=TANKS, inductors=[], step=arguments.step, stop=STOP,
             charge=arguments.charge, noise_band=NOISE_BAND, workdir=workdir / "runs",
             record_start=RECORD_START, phases=arguments.phases, jobs=JOBS, spiceinit=workdir,
-            track_cycles=TRACK_CYCLES, settle_cycles=SETTLE_CYCLES,
+            settle_cycles=SETTLE_CYCLES,
             measure_cycles=MEASURE_CYCLES, restart_mode="sequence",
             pulses_per_run=PULSES_PER_RUN)
         result = pnoise.estimate(setup)

@@ -77,7 +77,7 @@ xc2d on gcn vss vss sg13_lv_nmos w=10.5u l=0.3u ng=3
 
 * coupling lag
 * about 700 ohm against the coupling gates: tan(phi) near 0.8 at 2.45 GHz,
-* so sin(phi) stays above m down to 2.15 GHz and the q-leads-i mode decays
+* so sin(phi) stays above m down to 2.06 GHz (about 0.56 there) and the q-leads-i mode decays
 xrc1 cp gcp vss rppd w=1u l=2.4u
 xrc2 cn gcn vss rppd w=1u l=2.4u
 

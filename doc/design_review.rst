@@ -104,8 +104,9 @@ Findings of the first review
      - medium
      - No restart at all in sign-off: the pnoise bench puts its 16 injections into four runs
        per tank, one pulse after another in the steady state, and compares each run with a saved
-       run that has no injection. Before its first pulse each injection run must track the saved
-       run. A restart, uic with node voltages and both inductor currents or a snapshot of every
+       run that has no injection. Over the 8 cycles before its first pulse each injection run
+       must track the saved run within 0.1 degrees and 0.1% (the plan's 20 cycles are for a
+       restart; here both runs are one deck up to the pulse, so 8 cycles are what was run). A restart, uic with node voltages and both inductor currents or a snapshot of every
        device state, holds at 27 C but not at 105 C, where ngspice resumes a snapshot with its
        devices at 27 C (see the failure note on snapshot restarts).
      - tests/test_pnoise.py (the closed-form RLC tank in both the restart and the sequential

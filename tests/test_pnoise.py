@@ -319,13 +319,17 @@ ctail tail 0 0.2p
     return circuit, folder
 
 
-@pytest.mark.parametrize("mode", ["uic", "snapshot"])
-def test_kit_devices(tmp_path, mode):
-    circuit, folder = kit_oscillator(tmp_path)
-    setup = pnoise.Setup(
+def kit_setup(tmp_path, mode, temperature):
+    circuit, folder = kit_oscillator(tmp_path, temperature)
+    return pnoise.Setup(
         circuit=circuit, tanks=[("tp", "tn")], inductors=["la", "lb"], step=STEP, stop=60e-9,
         charge=2e-15, noise_band=BAND, workdir=tmp_path / "runs", record_start=30e-9,
         start_ic={"tp": 1.3, "tn": 1.1}, jobs=2, spiceinit=folder, restart_mode=mode)
+
+
+@pytest.mark.parametrize("mode", ["uic", "snapshot"])
+def test_kit_devices(tmp_path, mode):
+    setup = kit_setup(tmp_path, mode, 27)
     if mode == "uic":
         # the PSP gate node behind the gate resistance is internal, so .ic can't set it
         try:
@@ -341,14 +345,6 @@ def test_kit_devices(tmp_path, mode):
         assert result.tracking.amplitude < 1e-3
         assert -140 < result.phase_noise_dbc < -100
         assert result.tanks[0].sensitivity[0] > 0
-
-
-def kit_setup(tmp_path, mode, temperature):
-    circuit, folder = kit_oscillator(tmp_path, temperature)
-    return pnoise.Setup(
-        circuit=circuit, tanks=[("tp", "tn")], inductors=["la", "lb"], step=STEP, stop=60e-9,
-        charge=2e-15, noise_band=BAND, workdir=tmp_path / "runs", record_start=30e-9,
-        start_ic={"tp": 1.3, "tn": 1.1}, jobs=2, spiceinit=folder, restart_mode=mode)
 
 
 def test_kit_snapshot_at_105_c_does_not_track(tmp_path):

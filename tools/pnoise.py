@@ -690,8 +690,8 @@ def sequence_plan(setup, reference, frequency):
 
 def pulse_train(pulses, width, charge, stop):
     points = ["0 0"]
+    height = 2 * charge / width
     for _, center in pulses:
-        height = 2 * charge / width
         points += [f"{center - width / 2:.9e} 0", f"{center:.9e} {height:.9e}",
                    f"{center + width / 2:.9e} 0"]
     points.append(f"{stop:.9e} 0")
@@ -730,6 +730,7 @@ def estimate_sequence(setup):
                          injected[after], before, frequency, setup.measure_cycles)
         window = base[(base >= before) & (base <= before + setup.measure_cycles * period)]
         previous, previous_spread, _ = matched_shift(window, shifted)
+        rising = crossings(reference["time"], saved)
         rows = []
         for phase, center in pulses:
             start = center + setup.settle_cycles * period
@@ -739,10 +740,11 @@ def estimate_sequence(setup):
             shift, spread, _ = matched_shift(window, shifted)
             # the injected run lags the saved one by the earlier shifts, so the pulse's phase
             # is taken against the injected run's own crossing
-            rising = crossings(reference["time"], saved)
             last = rising[rising <= center - previous]
-            fraction = ((center - previous - last[-1]) * frequency) % 1 if len(last) else \
-                phase / setup.phases
+            if len(last) == 0:
+                raise EstimatorError(f"{name}: no rising crossing before the pulse at "
+                                     f"{center:.6g} s")
+            fraction = ((center - previous - last[-1]) * frequency) % 1
             # a crossing that comes earlier is a phase advance
             rows.append((tank_index, fraction, -2 * math.pi * frequency * (shift - previous),
                          2 * math.pi * frequency * math.hypot(spread, previous_spread)))
