@@ -1,4 +1,4 @@
-qvco core operating point: bank headroom, core and n-well current, g_mn, g_mp, g_cpl and m at the balanced point
+qvco core operating point: bank headroom, core and n-well current, g_mn, g_mp, g_cpl and m at the balanced point, gate bias line joint
 
 .include circuit/qvco.spice
 .include benches/loads/div2_load.spice
@@ -7,7 +7,12 @@ qvco core operating point: bank headroom, core and n-well current, g_mn, g_mp, g
 .param vtune_v=0.6 en_start=1 ten=0
 .include benches/fixture.spice
 
+* probe for the joint of the two banks' gate bias lines, off until the second operating point
+ijoin 0 xdut.xvari.reff dc 0
+
 .control
+let gate_i = 0
+let gate_q = 0
 op
 let vsd = v(vdd) - v(xdut.xcore.vtopi)
 let unit = @n.xdut.xcore.xcorei.xb00.nsg13_lv_pmos[ids]
@@ -41,5 +46,19 @@ echo "gmp_ms = $&gmp_ms"
 echo "gcpl_ms = $&gcpl_ms"
 echo "m = $&m"
 echo "tank_cm_v = $&cm"
+
+* the two banks' followers share the joined gate bias line
+let follow_i = @n.xdut.xvari.xfollow.nsg13_lv_pmos[ids]
+let follow_q = @n.xdut.xvarq.xfollow.nsg13_lv_pmos[ids]
+let share = follow_i/(follow_i + follow_q)
+echo "gate_line_share = $&share"
+
+* joint: 10 nA into the i bank's filtered level moves the q bank's gates as far as its own
+let gate_i = v(xdut.xvari.xuf.gp)
+let gate_q = v(xdut.xvarq.xuf.gp)
+alter ijoin dc = 10n
+op
+let join = (v(xdut.xvarq.xuf.gp) - gate_q)/(v(xdut.xvari.xuf.gp) - gate_i)
+echo "gate_line_join = $&join"
 .endc
 .end

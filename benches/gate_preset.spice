@@ -16,37 +16,37 @@ bhold 0 gate i = {gm}*v(preset)*(v(line)+{preset_offset}-v(average))
 .ends gate_hold
 
 * i bank
-xholdi_uf_gp xdut.xvari.xuf.gp xdut.xvari.bias preset gate_hold
-xholdi_uf_gn xdut.xvari.xuf.gn xdut.xvari.bias preset gate_hold
-xholdi_u0_gp xdut.xvari.xu0.gp xdut.xvari.bias preset gate_hold
-xholdi_u0_gn xdut.xvari.xu0.gn xdut.xvari.bias preset gate_hold
-xholdi_u1a_gp xdut.xvari.xu1a.gp xdut.xvari.bias preset gate_hold
-xholdi_u1a_gn xdut.xvari.xu1a.gn xdut.xvari.bias preset gate_hold
-xholdi_u1b_gp xdut.xvari.xu1b.gp xdut.xvari.bias preset gate_hold
-xholdi_u1b_gn xdut.xvari.xu1b.gn xdut.xvari.bias preset gate_hold
-xholdi_u2a_gp xdut.xvari.xu2a.gp xdut.xvari.bias preset gate_hold
-xholdi_u2a_gn xdut.xvari.xu2a.gn xdut.xvari.bias preset gate_hold
-xholdi_u2b_gp xdut.xvari.xu2b.gp xdut.xvari.bias preset gate_hold
-xholdi_u2b_gn xdut.xvari.xu2b.gn xdut.xvari.bias preset gate_hold
-xholdi_u2c_gp xdut.xvari.xu2c.gp xdut.xvari.bias preset gate_hold
-xholdi_u2c_gn xdut.xvari.xu2c.gn xdut.xvari.bias preset gate_hold
-xholdi_u2d_gp xdut.xvari.xu2d.gp xdut.xvari.bias preset gate_hold
-xholdi_u2d_gn xdut.xvari.xu2d.gn xdut.xvari.bias preset gate_hold
+xholdi_uf_gp xdut.xvari.xuf.gp xdut.vgate preset gate_hold
+xholdi_uf_gn xdut.xvari.xuf.gn xdut.vgate preset gate_hold
+xholdi_u0_gp xdut.xvari.xu0.gp xdut.vgate preset gate_hold
+xholdi_u0_gn xdut.xvari.xu0.gn xdut.vgate preset gate_hold
+xholdi_u1a_gp xdut.xvari.xu1a.gp xdut.vgate preset gate_hold
+xholdi_u1a_gn xdut.xvari.xu1a.gn xdut.vgate preset gate_hold
+xholdi_u1b_gp xdut.xvari.xu1b.gp xdut.vgate preset gate_hold
+xholdi_u1b_gn xdut.xvari.xu1b.gn xdut.vgate preset gate_hold
+xholdi_u2a_gp xdut.xvari.xu2a.gp xdut.vgate preset gate_hold
+xholdi_u2a_gn xdut.xvari.xu2a.gn xdut.vgate preset gate_hold
+xholdi_u2b_gp xdut.xvari.xu2b.gp xdut.vgate preset gate_hold
+xholdi_u2b_gn xdut.xvari.xu2b.gn xdut.vgate preset gate_hold
+xholdi_u2c_gp xdut.xvari.xu2c.gp xdut.vgate preset gate_hold
+xholdi_u2c_gn xdut.xvari.xu2c.gn xdut.vgate preset gate_hold
+xholdi_u2d_gp xdut.xvari.xu2d.gp xdut.vgate preset gate_hold
+xholdi_u2d_gn xdut.xvari.xu2d.gn xdut.vgate preset gate_hold
 
 * q bank
-xholdq_uf_gp xdut.xvarq.xuf.gp xdut.xvarq.bias preset gate_hold
-xholdq_uf_gn xdut.xvarq.xuf.gn xdut.xvarq.bias preset gate_hold
-xholdq_u0_gp xdut.xvarq.xu0.gp xdut.xvarq.bias preset gate_hold
-xholdq_u0_gn xdut.xvarq.xu0.gn xdut.xvarq.bias preset gate_hold
-xholdq_u1a_gp xdut.xvarq.xu1a.gp xdut.xvarq.bias preset gate_hold
-xholdq_u1a_gn xdut.xvarq.xu1a.gn xdut.xvarq.bias preset gate_hold
-xholdq_u1b_gp xdut.xvarq.xu1b.gp xdut.xvarq.bias preset gate_hold
-xholdq_u1b_gn xdut.xvarq.xu1b.gn xdut.xvarq.bias preset gate_hold
-xholdq_u2a_gp xdut.xvarq.xu2a.gp xdut.xvarq.bias preset gate_hold
-xholdq_u2a_gn xdut.xvarq.xu2a.gn xdut.xvarq.bias preset gate_hold
-xholdq_u2b_gp xdut.xvarq.xu2b.gp xdut.xvarq.bias preset gate_hold
-xholdq_u2b_gn xdut.xvarq.xu2b.gn xdut.xvarq.bias preset gate_hold
-xholdq_u2c_gp xdut.xvarq.xu2c.gp xdut.xvarq.bias preset gate_hold
-xholdq_u2c_gn xdut.xvarq.xu2c.gn xdut.xvarq.bias preset gate_hold
-xholdq_u2d_gp xdut.xvarq.xu2d.gp xdut.xvarq.bias preset gate_hold
-xholdq_u2d_gn xdut.xvarq.xu2d.gn xdut.xvarq.bias preset gate_hold
+xholdq_uf_gp xdut.xvarq.xuf.gp xdut.vgate preset gate_hold
+xholdq_uf_gn xdut.xvarq.xuf.gn xdut.vgate preset gate_hold
+xholdq_u0_gp xdut.xvarq.xu0.gp xdut.vgate preset gate_hold
+xholdq_u0_gn xdut.xvarq.xu0.gn xdut.vgate preset gate_hold
+xholdq_u1a_gp xdut.xvarq.xu1a.gp xdut.vgate preset gate_hold
+xholdq_u1a_gn xdut.xvarq.xu1a.gn xdut.vgate preset gate_hold
+xholdq_u1b_gp xdut.xvarq.xu1b.gp xdut.vgate preset gate_hold
+xholdq_u1b_gn xdut.xvarq.xu1b.gn xdut.vgate preset gate_hold
+xholdq_u2a_gp xdut.xvarq.xu2a.gp xdut.vgate preset gate_hold
+xholdq_u2a_gn xdut.xvarq.xu2a.gn xdut.vgate preset gate_hold
+xholdq_u2b_gp xdut.xvarq.xu2b.gp xdut.vgate preset gate_hold
+xholdq_u2b_gn xdut.xvarq.xu2b.gn xdut.vgate preset gate_hold
+xholdq_u2c_gp xdut.xvarq.xu2c.gp xdut.vgate preset gate_hold
+xholdq_u2c_gn xdut.xvarq.xu2c.gn xdut.vgate preset gate_hold
+xholdq_u2d_gp xdut.xvarq.xu2d.gp xdut.vgate preset gate_hold
+xholdq_u2d_gn xdut.xvarq.xu2d.gn xdut.vgate preset gate_hold

@@ -61,8 +61,9 @@ TOPS = ["xdut.xcore.vtopi", "xdut.xcore.vtopq"]
 TANK_NODES = [node for tank in TANKS for node in tank]
 
 # Figures below are from runs at slow, 105 C, BAND 6, VTUNE 0.643 V (schematic). The gate bias
-# line reaches the varactors only through the gate resistors, which leave 1.4 of its 9.8 nV/sqrt(Hz)
-# on the active gates' mean at 1 MHz. The gates term counts that part (10% of its noise), and a term
+# line reaches the varactors only through the gate resistors, which leave a seventh of its noise on
+# the active gates' mean at 1 MHz (1.4 of 9.8 nV/sqrt(Hz), measured on one bank's line before the
+# two lines were joined). The gates term counts that part (10% of its noise), and a term
 # of its own would count it again at the full DC slope. The top nodes' impedance is 1.3 times higher
 # oscillating than at the DC operating point (178 against 139 ohm), so their noise goes in as a
 # current. Left without a term after one run each: the parked units' gates (-151 dBc/Hz), the tank

@@ -23,7 +23,7 @@ bdiff idiff 0 v=v(ip)-v(in)
 bgates gates 0 v=(v(xdut.xvari.xuf.gp)+v(xdut.xvari.xuf.gn)+v(xdut.xvari.xu2a.gp)+v(xdut.xvari.xu2a.gn)+v(xdut.xvari.xu2b.gp)+v(xdut.xvari.xu2b.gn)+v(xdut.xvari.xu2c.gp)+v(xdut.xvari.xu2c.gn)+v(xdut.xvari.xu2d.gp)+v(xdut.xvari.xu2d.gn))/10
 
 .control
-save v(idiff) v(gates) v(xdut.xvari.bias)
+save v(idiff) v(gates) v(xdut.vgate)
 tran 5p $&run_length
 
 * frequency over 25 cycles from every 50 ns, with the active gates' mean against their line over
@@ -39,7 +39,7 @@ while start < stop
       let f = 25/(last - first)/1e9
       let middle = (first + last)/2*1e9
       meas tran gates_avg avg v(gates) from=$&first to=$&last
-      meas tran line_avg avg v(xdut.xvari.bias) from=$&first to=$&last
+      meas tran line_avg avg v(xdut.vgate) from=$&first to=$&last
       let offset_mv = (gates_avg - line_avg)*1e3
       let line_v = line_avg
       echo "window $&middle ns f_ghz $&f offset_mv $&offset_mv line_v $&line_v"

@@ -34,10 +34,15 @@ rv0 s0 v0 1k
 rv1 s1 v1 1k
 rv2 s2 v2 1k
 
-xbank tp tn vtune v0 v1 v2 iref vdd 0 varbank
+xbank tp tn vtune v0 v1 v2 iref line vdd 0 varbank
+
+* the other tank's bank shares the gate bias line as in the macro, its tank nodes held
+vpeer peer 0 {vcm}
+xpeer peer peer vtune v0 v1 v2 iref line vdd 0 varbank
+xwline line 0 cparasitic c=20f
 
 * load step on the gate bias line, used by the last transient only
-iload xbank.bias 0 pulse(0 1u 200n 1n 1n 400n 2u)
+iload line 0 pulse(0 1u 200n 1n 1n 400n 2u)
 
 * mean of the ten active gates at VAR 4
 bgates gates 0 v=(v(xbank.xuf.gp)+v(xbank.xuf.gn)+v(xbank.xu2a.gp)+v(xbank.xu2a.gn)+v(xbank.xu2b.gp)+v(xbank.xu2b.gn)+v(xbank.xu2c.gp)+v(xbank.xu2c.gn)+v(xbank.xu2d.gp)+v(xbank.xu2d.gn))/10
@@ -145,7 +150,7 @@ alterparam vtune=0.6
 reset
 alter rtune = 1m
 op
-let level = v(xbank.bias)
+let level = v(line)
 echo "gate_level_v = $&level"
 let headroom = v(vdd) - level
 echo "source_headroom_v = $&headroom"
@@ -173,7 +178,7 @@ let tracking = 1
 let k = 0
 foreach unit xuf xu0 xu1a xu1b xu2a xu2b xu2c xu2d
   foreach side gp gn
-    let tracking = min(tracking, (v(xbank.{$unit}.{$side}) - first[k])/(v(xbank.bias) - level))
+    let tracking = min(tracking, (v(xbank.{$unit}.{$side}) - first[k])/(v(line) - level))
     let k = k + 1
   end
 end
@@ -205,11 +210,11 @@ alterparam drive=0
 reset
 alter rtune = 1m
 tran 0.2n 1u
-meas tran line_idle_pp pp v(xbank.bias) from=10n to=200n
-meas tran line_idle avg v(xbank.bias) from=150n to=200n
-meas tran line_loaded_pp pp v(xbank.bias) from=500n to=600n
-meas tran line_loaded avg v(xbank.bias) from=550n to=600n
-meas tran line_released_pp pp v(xbank.bias) from=900n to=1u
+meas tran line_idle_pp pp v(line) from=10n to=200n
+meas tran line_idle avg v(line) from=150n to=200n
+meas tran line_loaded_pp pp v(line) from=500n to=600n
+meas tran line_loaded avg v(line) from=550n to=600n
+meas tran line_released_pp pp v(line) from=900n to=1u
 let load_step = (line_idle - line_loaded)*1e3
 echo "line_load_step_mv = $&load_step"
 .endc

@@ -5,15 +5,18 @@
 xcore ip0 in0 qp0 qn0 vbp vmir icur0 icur1 icur2 vdd vss qvco_core
 xbias iref en vbp vmir vbn vdd vss bias
 
+* both varactor banks drive one gate bias line, so a generator's offset moves the two tanks
+* alike instead of setting their frequencies apart, which was the largest i/q error term
+
 * i tank
 xli ip0 in0 ind_q10
 xbandi ip0 in0 band0 band1 band2 band3 vdd vss capbank
-xvari ip0 in0 vtune var0 var1 var2 iref vdd vss varbank
+xvari ip0 in0 vtune var0 var1 var2 iref vgate vdd vss varbank
 
 * q tank
 xlq qp0 qn0 ind_q10
 xbandq qp0 qn0 band0 band1 band2 band3 vdd vss capbank
-xvarq qp0 qn0 vtune var0 var1 var2 iref vdd vss varbank
+xvarq qp0 qn0 vtune var0 var1 var2 iref vgate vdd vss varbank
 
 * buffers
 xbufi ip0 in0 ip in vbn vdd vss cmlbuf
@@ -36,5 +39,7 @@ xwop ip vss cparasitic c=15f
 xwon in vss cparasitic c=15f
 xwoq qp vss cparasitic c=15f
 xwoqn qn vss cparasitic c=15f
+* varactor gate bias line joining the two banks
+xwgate vgate vss cparasitic c=20f
 
 .ends qvco

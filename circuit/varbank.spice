@@ -51,7 +51,7 @@ xtp ctl selb vtune vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xpark ctl on vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends varbank_switch
 
-.subckt varbank tp tn vtune v0 v1 v2 iref vdd vss
+.subckt varbank tp tn vtune v0 v1 v2 iref bias vdd vss
 
 * gate bias
 * aimed at 6 nV/sqrt(Hz) or less at 1 MHz on the active gates' mean at slow, 105 C (an FM term near
@@ -80,7 +80,8 @@ xsource bias preff vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 
 * follower, the gate bias line one source-gate voltage above the level: 0.94, 0.90 and 0.82 V at
 * slow, tt and fast. Its well is on its source. About 1.9 k (1.9 mV for a 1 uA load) against the
-* gate resistors' 49 k in parallel.
+* gate resistors' 49 k in parallel. The line is a port that the macro joins to the other bank's
+* line, so the two followers share it.
 xfollow vss reff bias bias sg13_lv_pmos w=40u l=1u ng=8
 xcbias bias vss cap_cmim w=20u l=20u
 

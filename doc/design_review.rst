@@ -292,11 +292,12 @@ alone.
        and the sink held saturated while disabled.
      - make icur (outside CI). startup (rows vbp_settling and startup) and bias at every corner.
 
-The readings of the five changes were: C1, the varactor gate bias taken from IREF (D4), read in a
+The readings of the six changes were: C1, the varactor gate bias taken from IREF (D4), read in a
 form with a flipped voltage follower; C2, the band switches parked at a mid level (D5); C3, one
 varactor gate bias generator for both tanks; C4, a filtered bank gate line with a bypass during
-the start-up kick; and C5, the sink and cascode gate filters with four mirror devices and wider
-switches, which replaced C4.
+the start-up kick; C5, the sink and cascode gate filters with four mirror devices and wider
+switches, which replaced C4; and C6, the two varactor banks' gate bias lines joined in the macro,
+each bank keeping its own generator.
 
 Readings of the topology changes
 --------------------------------
@@ -376,8 +377,10 @@ Readings of the topology changes
        coupling or settling problem, a 3 dB rise of the generator's FM term because its noise
        would be common to both tanks, and new port and bench duties.
      - medium
-     - Not built. With mismatch on the generators alone the I/Q spread was 0.27 degrees (see the
-       I/Q error contributions), too little to pay for the change.
+     - Not built in this form. The generators were first judged too small a part of the I/Q
+       error (0.27 degrees of spread at tt), but those group runs did not keep the full run's
+       draws. With the draws kept they were the largest part at slow, and the two banks' lines
+       were joined instead (C6), which keeps both generators and their noise.
      - iq with mismatch on the generators only (benches/iq_groups.py, outside CI).
    * - C4.1
      - A filtered bank gate line (VBP through about 1.5 M to 10 pF) with a bypass during the
@@ -426,3 +429,47 @@ Readings of the topology changes
      - low
      - None needed: about 0.9 mV, 0.5 % of the sink current.
      - bias at fast (imir_err_pct).
+   * - C6.1
+     - Joined gate bias lines: the I/Q gain rests on two samples at one corner, and a sample in
+       which the generators' offset cancelled other errors would grow.
+     - medium
+     - None needed in the circuit. The iq testbench runs 20 samples at tt, slow and fast.
+     - iq (iq_error) at every corner in CI; the slow run before CI is in the I/Q error
+       contributions.
+   * - C6.2
+     - With either follower able to hold the joined line, a dead follower or current source in
+       one bank is hidden from every frequency row (the line moves 53 to 93 mV, both tanks alike).
+     - medium
+     - core_op prints each bank's share of the two followers' current on the line, row
+       gate_line_share (0.4 to 0.6), at every corner.
+     - core_op in signoff/qvco_devices.toml in CI.
+   * - C6.3
+     - A missing joint in the macro netlist reads the same as the joined line at nominal.
+     - medium
+     - core_op steps the I bank's filtered level by 10 nA and prints the Q bank's gate step
+       against the I bank's, row gate_line_join (at least 0.9; 1 when joined, 0 when not).
+     - core_op in signoff/qvco_devices.toml in CI.
+   * - C6.4
+     - Benches that name the line inside one bank stop resolving once the line is a port.
+     - medium
+     - The gate preset, the settle bench and the varactor bank bench use the macro's net (vgate)
+       or the bench's own line, and the varbank_gate_open patch follows the new port list.
+     - Every frequency bench in CI; the fault varbank_gate_open in CI.
+   * - C6.5
+     - The varactor bank's own bench must load the new port as the macro does.
+     - low
+     - The varbank bench places a second bank on the same line with its tank nodes held, and the
+       line's wire estimate. The load step on the line now reads half of its earlier figure.
+     - varbank at every corner (gate_dc_path).
+   * - C6.6
+     - The joined line needs an estimated wire load.
+     - low
+     - 20 fF on the line in circuit/qvco.spice, with the other estimated wire loads.
+     - cover and iq at every corner in CI.
+   * - C6.7
+     - The noise figures recorded for one bank's line are out of date.
+     - low
+     - The pnoise gates term averages the gates of both banks in one noise analysis, so it counts
+       the correlation. It read -115.98 dBc/Hz at slow, 105 C before and after the change, as
+       expected for two equal generators whose noise is averaged either way.
+     - pnoise at slow, 105 C (phase_noise).

@@ -5,7 +5,9 @@ runnel-quad is a quadrature LC VCO for the die-to-die link PHY, covering 2.30 to
 quadrature by NMOS coupling pairs whose widths follow from the current split and the equal-gate-voltage
 condition of the coupled pairs, so the NMOS and PMOS halves of each core have equal transconductance.
 A series kit resistor at each coupling gate lags the coupling path, which makes I leading Q the only
-stable sequence. Band, varactor and current codes are fuse pins, and the macro holds no logic.
+stable sequence. The two varactor banks drive one gate bias line, so an offset between their bias
+generators moves both tanks alike instead of setting them apart. Band, varactor and current codes
+are fuse pins, and the macro holds no logic.
 
 ```
                     VDD
