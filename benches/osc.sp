@@ -19,12 +19,14 @@ set wr_singlescale
 set wr_vecnames
 save v(ip) v(in) v(qp) v(qn) i(vsup) v(vdd)
 
+* after the wrong-mode start the lead locks within about 30 ns and then creeps toward 90 degrees
+* with a time constant near 40 ns at slow, so the runs last 120 ns for two settled windows
 * band 8
 alterparam finj = 2.33e9
 reset
-tran 5p 90n
-meas tran isup avg i(vsup) from=60n to=90n
-meas tran vsupply avg v(vdd) from=60n to=90n
+tran 5p 120n
+meas tran isup avg i(vsup) from=90n to=120n
+meas tran vsupply avg v(vdd) from=90n to=120n
 let power = -isup*vsupply*1e3
 echo "power_mw = $&power"
 wrdata osc_band8.txt v(ip)-v(in) v(qp)-v(qn)
@@ -36,7 +38,7 @@ alterparam icur1 = 0
 alterparam icur2 = 0
 alterparam finj = 2.65e9
 reset
-tran 5p 90n
+tran 5p 120n
 wrdata osc_band0.txt v(ip)-v(in) v(qp)-v(qn)
 
 * band 15
@@ -49,7 +51,7 @@ alterparam icur1 = 0
 alterparam icur2 = 1
 alterparam finj = 2.13e9
 reset
-tran 5p 90n
+tran 5p 120n
 wrdata osc_band15.txt v(ip)-v(in) v(qp)-v(qn)
 .endc
 .end

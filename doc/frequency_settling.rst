@@ -146,7 +146,7 @@ What the preset can hide
 
 Because the preset sets every gate, a gate whose resistor is open or returns to another net, a gate
 resistor of the wrong length, or a line driver too weak for the charge that the gates draw at
-start-up would all pass the frequency testbenches within their 90 ns. These are covered by the
+start-up would all pass the frequency testbenches within their 50 to 120 ns. These are covered by the
 varbank testbench. Its row gate_dc_path steps IREF by 10 % and requires each of the 16 gates to
 follow at least 99 % of the line's step, and it prints the line's drop under a 1 uA load. The
 planted fault varbank_gate_open leaves the VAR 0 unit's gates without a DC path, and that row reads
