@@ -109,9 +109,11 @@ xc2h on gcn vss vss sg13_lv_nmos w=6.56u l=0.3u ng=2
 
 * coupling lag
 * about 700 ohm against the coupling gates: tan(phi) near 0.8 at 2.45 GHz,
-* so sin(phi) stays above m down to 2.06 GHz (about 0.56 there) and the q-leads-i mode decays
-xrc1 cp gcp vss rppd w=1u l=2.4u
-xrc2 cn gcn vss rppd w=1u l=2.4u
+* so sin(phi) stays above m down to 2.06 GHz (about 0.56 there) and the q-leads-i mode decays.
+* 2 um wide for half the mismatch of a 1 um part (0.3 deg of i/q error in the worst sample), and
+* 5.04 um long for the same 687 ohm, as the contact resistance falls with width
+xrc1 cp gcp vss rppd w=2u l=5.04u
+xrc2 cn gcn vss rppd w=2u l=5.04u
 
 .ends qvco_half
 

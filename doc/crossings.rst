@@ -115,7 +115,8 @@ Misses
 
 * The lead drift after a wrong-mode start is 0.057 degrees at slow_bcs against the 0.05 of the
   settling row. The lead itself is 89.97 degrees, so the run locks, only more slowly at the cold,
-  low-supply corner with the fast passives. It is listed in signoff/pending.
+  low-supply corner with the fast passives. The osc testbench has since been lengthened from 90 to
+  120 ns, which brought the slow corner from 0.072 to 0.034 degrees; the crossing was not rerun.
 * The bank's source-drain voltage at the balanced point is 0.149 V at slow_bcs, as at slow
   (0.147 V); bank_headroom is listed for both.
 * At fast_low the divider latch load does not divide a 0.5 Vpp clock (ratio 0.88 at 2.15 GHz and

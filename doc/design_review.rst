@@ -199,6 +199,8 @@ alone.
      - The osc bench prints the late window's lead as the figure and the difference between the
        two windows as its own figure (osc.lead_drift_deg), held by the row settling (at most
        0.05 degrees, every corner). function_tt then fails on the lead. The design is unchanged.
+       After the lock the lead creeps toward 90 degrees with a time constant near 40 ns at slow,
+       so osc runs 120 ns (0.034 degrees of drift at slow, against 0.072 at 90 ns).
      - tests/test_waveform.py (a far-off lead with drifting windows is printed, not voided). The
        fault coupling_direct on function_tt: osc at tt on the patched copy reads -167.4 degrees.
    * - D2
