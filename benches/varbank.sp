@@ -140,6 +140,7 @@ if ok[2]+ok[8] = 2
   let parked=cvar[2]-cvar[8]/8
   echo "c_parked_ff = $&parked"
 end
+* supply current of both banks on the shared line, the peer's tank nodes held
 if ok[4] = 1
   echo "i_vdd_ua = $&ivdd"
 end

@@ -170,4 +170,6 @@ degrees, against +0.17 and -0.39 for the load resistors and less than 0.05 for t
 larger input pair was tried and taken back because it made the lead drift in the iq testbench
 (see the failure note on the larger buffer input pair). The lag resistors were widened for their
 0.29 degrees in sample 16; that change keeps every instance, so the samples keep their draws, and
-sample 1 at slow moved by 0.09 degrees with it. The figures of the CI run follow in the README.
+sample 1 at slow moved by 0.09 degrees with it. In the CI run of commit edfe926, which has the
+wider lag resistors, the worst errors were 1.42 degrees at tt (sample 13), 1.44 at slow (sample 20)
+and 1.85 at fast (sample 13), 20 samples each on the schematic.
