@@ -443,7 +443,10 @@ Readings of the topology changes
        one bank is hidden from every frequency row (the line moves 53 to 93 mV, both tanks alike).
      - medium
      - core_op prints each bank's share of the two followers' current on the line, row
-       gate_line_share (0.4 to 0.6), at every corner.
+       gate_line_share (0.4 to 0.6), at every corner. The row judges the schematic, so it guards
+       against a netlist slip. A follower that fails in silicon is still not seen by any test of
+       the macro; it moves the line by 53 to 93 mV, which the trim takes up. No fault is planted
+       for it.
      - core_op in signoff/qvco_devices.toml in CI.
    * - C6.3
      - A missing joint in the macro netlist reads the same as the joined line at nominal.
