@@ -1,0 +1,46 @@
+"""Port labels of a drawn cell against the subcircuit that signoff simulates for it."""
+from pathlib import Path
+
+import klayout.db as db
+
+
+class PortError(Exception):
+    pass
+
+
+def subcircuit_ports(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PortError(f"{path}: unreadable netlist ({error.strerror})") from None
+
+    # join continuation lines before looking for the header
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise PortError(f"{path}: no subcircuit {name}")
+
+
+def top_labels(layout, cell):
+    names = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            names.add(shape.text.string.lower())
+    return names
+
+
+def check(layout, cell, netlist):
+    """Fail unless every port of the cell's subcircuit is labelled in the top cell."""
+    ports = subcircuit_ports(netlist, cell.name)
+    if not ports:
+        raise PortError(f"{netlist}: subcircuit {cell.name} has no ports")
+    missing = [port for port in ports if port not in top_labels(layout, cell)]
+    if missing:
+        raise PortError(f"cell {cell.name} has no label for port(s) {' '.join(missing)} of {netlist}")
