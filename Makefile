@@ -1,16 +1,25 @@
 PYTHON ?= python3
+# the kit's pcells load in any python with the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # signoff's workers: one a core
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := char ind capbank varbank bias cmlbuf divider
 CROSSINGS := slow_bcs,fast_low,fast_wcs
 
-.PHONY: sim test pytest signoff blocks icur crossings
+.PHONY: sim test pytest signoff layout picture blocks icur crossings
 
 sim:
 	signoff sim signoff/qvco.toml osc cover --corner tt
 
-test: pytest signoff
+test: pytest layout signoff
+
+layout:
+	$(LAYOUT_PYTHON) layout/qvco_core.py
+
+# outside CI: the committed picture of the drawn core
+picture: layout
+	$(PYTHON) layout/render.py build/gds/qvco_core.gds doc/qvco_core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

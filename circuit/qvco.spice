@@ -22,8 +22,10 @@ xvarq qp0 qn0 vtune var0 var1 var2 iref vgate vdd vss varbank
 xbufi ip0 in0 ip in vbn vdd vss cmlbuf
 xbufq qp0 qn0 qp qn vbn vdd vss cmlbuf
 
-* estimated wire loads, removed once the cells are drawn
-* tank nodes: core to inductor, banks and buffer, about 150 um of wide metal each
+* estimated wire loads of the wiring between the cells
+* the drawn core's own wiring comes with its extracted netlist, so none of these is inside it.
+* each stays until the wiring that it stands for is drawn.
+* tank nodes: core edge to inductor, banks and buffer, about 150 um of wide metal each
 xwip ip0 vss cparasitic c=25f
 xwin in0 vss cparasitic c=25f
 xwqp qp0 vss cparasitic c=25f

@@ -1,5 +1,11 @@
 import os
 import sys
+import tempfile
+
+# the kit's pcell library writes preprocessed copies of its code under fixed names in the temp
+# folder while it loads, so two builds at once (planted-fault copies) break each other
+scratch = tempfile.TemporaryDirectory()
+tempfile.tempdir = scratch.name
 
 base = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 for path in ["", "pycell4klayout-api/source/python", "sg13g2_pycell_lib"]:

@@ -11,15 +11,16 @@ are fuse pins, and the macro holds no logic.
 
 ```
                     VDD
- IREF, EN ──► bias ─┬─ VBP ──► PMOS bank I  ◄── ICUR[2:0] ──►  PMOS bank Q ◄── VBP
+ IREF, EN ──► bias ─┬─ VBP ──► qvco_core mirror and banks
                     └─ VBN ──► cmlbuf I, cmlbuf Q
-                                   │                                │
-                             PMOS xpair I                      PMOS xpair Q
-  ind_q10, capbank  ══ IP0 ─────────── IN0 ══          ══ QP0 ─────────── QN0 ══  ind_q10, capbank
-  varbank (BAND,VAR)       NMOS xpair I                      NMOS xpair Q         varbank (BAND,VAR)
-                     NMOS cpl I ◄── QP0/QN0 (lag R)   NMOS cpl Q ◄── IN0/IP0 (lag R)
-                                   │                                │
-                            cmlbuf I ──► IP, IN              cmlbuf Q ──► QP, QN
+                  ┌─ qvco_core (drawn) ────────────────────────────────────────────────┐
+                  │  PMOS bank I ◄─ ICUR[2:0] switches ─► PMOS bank Q, mirror          │
+                  │  PMOS xpair I                        PMOS xpair Q                  │
+ ind_q10 ═ IP0,IN0╪                                                                    ╪QP0,QN0 ═ ind_q10
+  capbank,        │  NMOS xpair I                        NMOS xpair Q                  │  capbank,
+  varbank         │  NMOS cpl I ◄─ QP0/QN0 (lag R)       NMOS cpl Q ◄─ IN0/IP0 (lag R) │  varbank
+                  └────────────────────────────────────────────────────────────────────┘
+                             cmlbuf I ──► IP, IN              cmlbuf Q ──► QP, QN
                                    └────► divider latch pair (bench load) ◄────┘
 ```
 
@@ -72,7 +73,9 @@ source-drain voltage at the balanced point reads 0.147 V at slow against 0.15 V,
 | Command | What it does |
 |---|---|
 | `make sim` | runs the macro at typical (osc and cover benches) and prints its figures; about 9 minutes on 8 cores |
-| `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the pytest cases, draws the core (`make layout`), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws qvco_core with the kit's PCells and writes `build/gds/qvco_core.gds` |
+| `make picture` | draws the core and renders `doc/qvco_core_layout.png` from the GDS |
 | `make blocks` | runs the block benches (device characterisation, inductor, banks, bias, buffer, divider, core operating point) at tt, slow and fast |
 | `make crossings` | runs the block benches, osc and startup at the three crossing corners, outside CI; results in `doc/crossings.rst` |
 | `make icur` | searches the lowest ICUR code of every band at slow and writes `benches/icur_table.csv`, outside CI; results in `doc/icur_table.rst` |
@@ -80,7 +83,7 @@ source-drain voltage at the balanced point reads 0.147 V at slow against 0.15 V,
 The sign-off needs the `signoff` command (installed on the project's machines, with ngspice and the
 IHP SG13G2 kit under `$PDK_ROOT`). Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is on the pending list. Python 3 with numpy and
-scipy runs the measurement tools, and pytest runs their tests.
+scipy runs the measurement tools, and pytest runs their tests. The layout scripts need the klayout Python module and the kit's KLayout PCell library under `$PDK_ROOT`.
 
 ## Run times
 
@@ -115,7 +118,8 @@ runs, and the fault runs use it too.
 |---|---|
 | circuit/ | one hand-written subcircuit a block, and `qvco.spice`, which wires them |
 | benches/ | ngspice decks, the bench fixture, the divider latch load and the phase-noise command bench |
+| layout/ | the klayout.db script that draws qvco_core, the two rule scripts (LU.b and wide-line spacing) and the picture script |
 | tools/ | waveform measurement, phase-noise estimator and the README table generator (Python) |
-| signoff/ | `qvco.toml`, the locked limits `qvco.limits.toml` and the pending list |
+| signoff/ | `qvco.toml` (the macro), `qvco_core.toml` (the drawn core), `qvco_devices.toml` (device rows of the schematic core), the locked limits `qvco.limits.toml` and the pending list |
 | tests/ | pytest cases, planted faults in `tests/faults/`, inputs in `tests/cases/` |
 | doc/ | design review table, ICUR table, crossing corners, I/Q error contributions, frequency settling and notes on design failures |
