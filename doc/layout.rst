@@ -41,12 +41,14 @@ vss shield beside the coupling drain        the two drain tracks, which swap net
 tracks                                      cores, load their tanks alike
 ==========================================  =====================================================
 
-The vertical legs of the coupling wires cross the other wires' channel tracks in a different
-order in the I and the Q half, so their neighbours are not exactly alike. The coupling capacitance
-between tank nodes of different cores reads about 0.08 fF, and the averaged wiring capacitance is
-106.4 fF on each tank. Within each core the on node carries about 6 fF more than op, mostly from
-the PMOS top track beside it. These figures were read from ``build/extracted/qvco_core.spice``
-(``signoff extract signoff/qvco_core.toml qvco_core``).
+Every tank trunk and every coupling leg spans the whole channel on Metal3, whichever track it
+lands on, so the I and Q wires cross the same tracks. The coupling drain tracks swap nets between
+the cores, so op and on are loaded differently within a core (104.4 and 110.7 fF on ip0 and in0,
+102.5 and 112.7 fF on qp0 and qn0). The differential load of the two tanks is what sets their
+frequencies, and it agrees within 0.02 fF: the series combination of the node loads plus the
+25.6 fF between the nodes gives 79.34 fF for I and 79.32 fF for Q. Tank nodes of different cores
+couple by about 0.15 fF. These figures were summed from the wiring capacitors of the netlist that
+``signoff run signoff/qvco_core.toml --only drc,lvs,pex`` extracted.
 
 Wells, ties and supplies
 ------------------------

@@ -241,6 +241,7 @@ res_bottom = res_y - 0.28
 channel_y = res_y + 7.0
 CHANNEL = ["vss", "in0", "vss", "qn0", "vss", "ip0", "vss", "qp0", "vss"]
 channel_rows = {net: channel_y + k for k, net in enumerate(CHANNEL) if net != "vss"}
+channel_bottom, channel_top = channel_y, channel_y + len(CHANNEL) - 1
 
 coupling_gate_d = channel_y + len(CHANNEL) + 0.6
 coupling_gate_c = coupling_gate_d + 1.0
@@ -356,7 +357,9 @@ def draw_half(name):
     # tank trunks on Metal3 beyond the rows
     for role in ("op", "on"):
         x = trunk[role]
-        column(x, channel_rows[half[role]], max(item.y for item in taps[role]), 1.0)
+        # every trunk and every leg spans the whole channel whichever row it lands on, so the
+        # I and Q wires cross the same tracks
+        column(x, channel_bottom, max(item.y for item in taps[role]), 1.0)
         for item in taps[role]:
             item.reach(x)
             via(2, x, item.y, pads=False)
@@ -400,7 +403,7 @@ def draw_half(name):
         via(2, head, res_top, pads=False)
         square("m3", head, res_top, 0.6)
         feed = other[source]
-        column(head, res_top, channel_rows[feed], 0.6)
+        column(head, res_top, channel_top, 0.6)
         via(3, head, channel_rows[feed], pads=False)
         channel[feed][0].reach(head, -sign * (op_trunk if source == "op" else on_trunk))
 
