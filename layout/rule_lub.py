@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-import ports
+from gds import RuleError, check_ports, drawn, top_cell
 
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
@@ -17,29 +17,6 @@ DIGISUB = (60, 0)
 
 # the disc lies at most 1.5 nm inside its circle at 20 um
 SIDES = 256
-
-
-class RuleError(Exception):
-    pass
-
-
-def top_cell(path, name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RuleError(f"{path}: unreadable layout ({str(error).split(' in Layout.read')[0]})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise RuleError(f"{path}: no cell {name}")
-    return layout, cell
-
-
-def drawn(layout, cell, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def diffusions(layout, cell):
@@ -103,14 +80,14 @@ def main():
         layout, cell = top_cell(arguments.gds, arguments.top)
         # a stale or foreign gds would give figures of another circuit
         if arguments.netlist:
-            ports.check(layout, cell, arguments.netlist)
+            check_ports(layout, cell, arguments.netlist)
         nplus, ties = diffusions(layout, cell)
         if nplus.is_empty():
             raise RuleError(f"{arguments.gds}: cell {arguments.top} has no N+ active outside NWell")
         if ties.is_empty():
             raise RuleError(f"{arguments.gds}: cell {arguments.top} has no substrate tie")
         distance = largest_distance(nplus, ties) * layout.dbu
-    except (RuleError, ports.PortError) as error:
+    except RuleError as error:
         print(f"rule_lub: {error}", file=sys.stderr)
         return 1
 

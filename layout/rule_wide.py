@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-import ports
+from gds import RuleError, check_ports, drawn, top_cell
 
 # layer, GDS layer/datatype, rules as (space, wider than, parallel run above) in um
 LAYERS = [
@@ -16,29 +16,6 @@ LAYERS = [
     ("m5", (67, 0), [(0.24, 0.39, 1.0), (0.6, 10.0, 10.0)]),
     ("tm2", (134, 0), [(5.0, 5.0, 50.0)]),
 ]
-
-
-class RuleError(Exception):
-    pass
-
-
-def top_cell(path, name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RuleError(f"{path}: unreadable layout ({str(error).split(' in Layout.read')[0]})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise RuleError(f"{path}: no cell {name}")
-    return layout, cell
-
-
-def drawn(layout, cell, layer, datatype):
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def markers(metal, space, width, run, dbu):
@@ -70,11 +47,11 @@ def main():
         layout, cell = top_cell(arguments.gds, arguments.top)
         # a stale or foreign gds would give figures of another circuit
         if arguments.netlist:
-            ports.check(layout, cell, arguments.netlist)
-        metals = [(name, drawn(layout, cell, *number), rules) for name, number, rules in LAYERS]
+            check_ports(layout, cell, arguments.netlist)
+        metals = [(name, drawn(layout, cell, number), rules) for name, number, rules in LAYERS]
         if all(metal.is_empty() for _, metal, _ in metals):
             raise RuleError(f"{arguments.gds}: cell {arguments.top} has no metal from Metal1 to TopMetal2")
-    except (RuleError, ports.PortError) as error:
+    except RuleError as error:
         print(f"rule_wide: {error}", file=sys.stderr)
         return 1
 

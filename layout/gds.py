@@ -1,18 +1,37 @@
-"""Port labels of a drawn cell against the subcircuit that signoff simulates for it."""
+"""Reading a drawn cell, and its port labels against the subcircuit that signoff simulates."""
 from pathlib import Path
 
 import klayout.db as db
 
 
-class PortError(Exception):
+class RuleError(Exception):
     pass
+
+
+def top_cell(path, name):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise RuleError(f"{path}: unreadable layout ({str(error).split(' in Layout.read')[0]})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise RuleError(f"{path}: no cell {name}")
+    return layout, cell
+
+
+def drawn(layout, cell, number):
+    index = layout.find_layer(*number)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def subcircuit_ports(path, name):
     try:
         text = Path(path).read_text()
     except OSError as error:
-        raise PortError(f"{path}: unreadable netlist ({error.strerror})") from None
+        raise RuleError(f"{path}: unreadable netlist ({error.strerror})") from None
 
     # join continuation lines before looking for the header
     lines = []
@@ -25,7 +44,7 @@ def subcircuit_ports(path, name):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             return [word.lower() for word in words[2:] if "=" not in word]
-    raise PortError(f"{path}: no subcircuit {name}")
+    raise RuleError(f"{path}: no subcircuit {name}")
 
 
 def top_labels(layout, cell):
@@ -36,11 +55,11 @@ def top_labels(layout, cell):
     return names
 
 
-def check(layout, cell, netlist):
+def check_ports(layout, cell, netlist):
     """Fail unless every port of the cell's subcircuit is labelled in the top cell."""
     ports = subcircuit_ports(netlist, cell.name)
     if not ports:
-        raise PortError(f"{netlist}: subcircuit {cell.name} has no ports")
+        raise RuleError(f"{netlist}: subcircuit {cell.name} has no ports")
     missing = [port for port in ports if port not in top_labels(layout, cell)]
     if missing:
-        raise PortError(f"cell {cell.name} has no label for port(s) {' '.join(missing)} of {netlist}")
+        raise RuleError(f"cell {cell.name} has no label for port(s) {' '.join(missing)} of {netlist}")
