@@ -1,4 +1,5 @@
 """Reading a drawn cell, and its port labels against the subcircuit that signoff simulates."""
+import argparse
 from pathlib import Path
 
 import klayout.db as db
@@ -63,3 +64,19 @@ def check_ports(layout, cell, netlist):
     missing = [port for port in ports if port not in top_labels(layout, cell)]
     if missing:
         raise RuleError(f"cell {cell.name} has no label for port(s) {' '.join(missing)} of {netlist}")
+
+
+def parse_arguments(description):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("top", nargs="?", default="qvco_core")
+    parser.add_argument("--netlist", help="subcircuit whose ports the top cell must label")
+    return parser.parse_args()
+
+
+def open_cell(arguments):
+    layout, cell = top_cell(arguments.gds, arguments.top)
+    # a stale or foreign gds would give figures of another circuit
+    if arguments.netlist:
+        check_ports(layout, cell, arguments.netlist)
+    return layout, cell

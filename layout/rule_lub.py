@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Largest distance from N+ active outside the n-well to the nearest substrate tie (LU.b)."""
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
-from gds import RuleError, check_ports, drawn, top_cell
+from gds import RuleError, drawn, open_cell, parse_arguments
 
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
@@ -71,16 +70,9 @@ def largest_distance(nplus, ties):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("top", nargs="?", default="qvco_core")
-    parser.add_argument("--netlist", help="subcircuit whose ports the top cell must label")
-    arguments = parser.parse_args()
+    arguments = parse_arguments(__doc__)
     try:
-        layout, cell = top_cell(arguments.gds, arguments.top)
-        # a stale or foreign gds would give figures of another circuit
-        if arguments.netlist:
-            check_ports(layout, cell, arguments.netlist)
+        layout, cell = open_cell(arguments)
         nplus, ties = diffusions(layout, cell)
         if nplus.is_empty():
             raise RuleError(f"{arguments.gds}: cell {arguments.top} has no N+ active outside NWell")

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """Count the spaces beside wide metal lines that are below the specification's minimum."""
-import argparse
 import sys
 
 import klayout.db as db
 
-from gds import RuleError, check_ports, drawn, top_cell
+from gds import RuleError, drawn, open_cell, parse_arguments
 
 # layer, GDS layer/datatype, rules as (space, wider than, parallel run above) in um
 LAYERS = [
@@ -38,16 +37,9 @@ def markers(metal, space, width, run, dbu):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("top", nargs="?", default="qvco_core")
-    parser.add_argument("--netlist", help="subcircuit whose ports the top cell must label")
-    arguments = parser.parse_args()
+    arguments = parse_arguments(__doc__)
     try:
-        layout, cell = top_cell(arguments.gds, arguments.top)
-        # a stale or foreign gds would give figures of another circuit
-        if arguments.netlist:
-            check_ports(layout, cell, arguments.netlist)
+        layout, cell = open_cell(arguments)
         metals = [(name, drawn(layout, cell, number), rules) for name, number, rules in LAYERS]
         if all(metal.is_empty() for _, metal, _ in metals):
             raise RuleError(f"{arguments.gds}: cell {arguments.top} has no metal from Metal1 to TopMetal2")
