@@ -24,9 +24,20 @@ picture: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the macro's run ends on a few long runs that leave most cores idle, so the smaller
+# configurations run beside it on one worker each and print their logs after it
+SIDE_CONFIGS := $(filter-out signoff/qvco.toml,$(CONFIGS))
+
 signoff:
-	@status=0; \
-	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
+	@mkdir -p build/logs; \
+	pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	signoff run -j $(JOBS) signoff/qvco.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
