@@ -92,6 +92,25 @@ kit MIM capacitors), starts it in the wrong mode and prints the I-to-Q lead afte
 iq_systematic row runs the whole-macro iq testbench with no mismatch at every corner, so the
 layout's own asymmetry is seen apart from the 20-sample row.
 
+In the CI run of commit 40837ab (``bash .ci/run`` on a clean clone), ``signoff run
+signoff/qvco_core.toml`` gave SIGNOFF PASS. All figures below are from the extracted layout.
+
+=====================================  ==========================  ======================
+Item                                   Result                      Limit
+=====================================  ==========================  ======================
+DRC, kit deck                          no violation
+LVS                                    match, 147 devices
+core_lead (tt, slow, fast)             90.044, 90.077, 90.028 deg  80 to 100 deg
+lu_b                                   11.801 um                   at most 20 um
+wide-line spacing, Metal1 to TopMetal2 no violation on any layer   none
+planted faults                         3 of 3 caught
+cell area                              18058 um2
+=====================================  ==========================  ======================
+
+In the same run the whole macro with the extracted core read a systematic I/Q error (no
+mismatch, iq_systematic) of 0.034 deg at tt, 0.052 deg at slow and 0.023 deg at fast, beside a
+worst of 1.74, 2.02 and 1.86 deg over the 20 mismatch samples of each corner.
+
 The device-level rows of ``signoff/qvco_devices.toml`` (coupling ratio, bank and well currents)
 read device quantities that the extraction renumbers, so they stay on the schematic core.
 
