@@ -52,13 +52,16 @@ Findings of the first review
      - Tank inductance of 3.8 nH and a 4-bit bank of 35 fF steps, which put BAND 0 at 1.0 V
        near 2.85 GHz and BAND 15 at 0.2 V near 2.06 GHz at typical.
      - cover at tt, slow and fast (coverage_low, coverage_high). The crossing corners are not
-       run yet and are listed.
+       run yet and are listed. With the extracted core (CI run of commit 40837ab) BAND 15 at
+       0.2 V reaches 2.043 GHz and BAND 0 at 1.0 V 2.767 GHz at the worst corner.
    * - R5
      - The I/Q budget left out varactor and device mismatch, which dominate.
      - high
      - m of 0.4, core devices at 0.3 um as four instances each, eight varactor units of
        eighteen instances per tank, MIM units as separate instances.
-     - iq runs 20 mismatch samples at tt, slow and fast (iq_error), before layout.
+     - iq runs 20 mismatch samples at tt, slow and fast (iq_error), before layout and again
+       with the extracted core (worst 2.02 deg at slow in the CI run of commit 40837ab), and
+       iq_nominal prints the extracted core's systematic error at every corner (iq_systematic).
    * - R6
      - The model ignores the quadrature frequency offset.
      - high
@@ -284,7 +287,9 @@ alone.
      - The device-level rows moved to signoff/qvco_devices.toml, a configuration of kind models
        whose qvco_core is always the schematic, with its own copy of the tt, slow and fast
        corners. signoff/qvco.toml keeps only rows taken from nets and port currents.
-     - core_op and headroom in signoff/qvco_devices.toml in CI.
+     - core_op and headroom in signoff/qvco_devices.toml in CI. Since qvco_core is drawn,
+       every row of signoff/qvco.toml printed its figure on the extracted core (CI run of
+       commit 40837ab).
    * - D10
      - ICUR codes were known for three bands only, and VBP took 20.4 ns to settle at slow.
      - medium
