@@ -122,6 +122,8 @@ Findings of the first review
      - Four sequential injection runs per tank run side by side on four workers, near-quadrature
        starts, faults aimed at osc at typical.
      - Times of pnoise, of one iq sample and of the whole CI run are recorded in the README.
+       With the extracted core the CI run of commit 40837ab took 103 min, near the 120 min
+       limit, and osc and startup may run 60 minutes (row ci_time in the pending list).
 
 Cases of the second review
 --------------------------
@@ -298,6 +300,48 @@ alone.
        code from it. VBP settles in 2.8 ns at slow with four mirror devices on a 16 x IREF sink
        and the sink held saturated while disabled.
      - make icur (outside CI). startup (rows vbp_settling and startup) and bias at every corner.
+
+Findings on the plan for layout and model
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A bias filter below 100 kHz would hold the varactor gates off their level for
+       microseconds.
+     - medium
+     - The gate bias is judged by its noise density and supply rejection, with a
+       low-impedance follower driving the line (D4).
+     - varbank at every corner (gate_dc_path) and the gate preset of the whole-macro benches.
+   * - P2
+     - The extracted core voids core_op (D9).
+     - high
+     - As D9: the device-level rows stay on the schematic core in signoff/qvco_devices.toml.
+     - core_op and headroom in signoff/qvco_devices.toml, and every row of signoff/qvco.toml
+       on the extracted core, in the CI run of commit 40837ab.
+   * - P3
+     - A kvco row judged by the trim sequence's own counter cannot catch a counting slip.
+     - high
+     - Belongs to the real-number model and trim sequence, which are not built yet.
+     - Listed with the model in the pending list.
+   * - P4
+     - Agreement at 0.2 and 1.0 V alone lets the model's KVCO differ by about 100 MHz/V, and a
+       slip inside a fitted block moves model and transistors together.
+     - high
+     - Belongs to the model, which is not built yet.
+     - Listed with the model and its planted fault in the pending list.
+   * - P5
+     - The model has no temperature input, so frozen codes cannot be judged over 0 to 105 C.
+     - medium
+     - Belongs to the model, which is not built yet.
+     - Listed with the model in the pending list.
 
 The readings of the six changes were: C1, the varactor gate bias taken from IREF (D4), read in a
 form with a flipped voltage follower; C2, the band switches parked at a mid level (D5); C3, one
