@@ -42,6 +42,28 @@ def quadrature(lead_deg, frequency=FREQUENCY, amplitude_i=AMPLITUDE, amplitude_q
     return time, signal_i, signal_q
 
 
+# a tanh-shaped wave whose offset moves both crossings by shift_deg, the rising one earlier
+SHARPNESS = 3.0
+
+
+def square_wave(phase, shift_deg=0.0, amplitude=AMPLITUDE):
+    offset = np.tanh(SHARPNESS * np.sin(np.radians(shift_deg)))
+    return amplitude * (np.tanh(SHARPNESS * np.sin(phase)) + offset) / math.tanh(SHARPNESS)
+
+
+def offset_quadrature(lead_deg, shift_i=0.0, shift_q=0.0, time=None):
+    if time is None:
+        time = np.arange(0, LENGTH, STEP)
+    phase = 2 * math.pi * FREQUENCY * time + 0.3
+    return time, square_wave(phase, shift_i), square_wave(phase - np.radians(lead_deg), shift_q)
+
+
+def uneven_time():
+    steps = np.random.default_rng(7).uniform(0.5e-12, 4e-12, 30000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time < LENGTH]
+
+
 def run_cli(*arguments):
     return subprocess.run([sys.executable, str(TOOLS / "waveform.py"), *map(str, arguments)],
                           capture_output=True, text=True)
@@ -109,7 +131,9 @@ def test_cli_osc_formats(tmp_path, header, single_scale):
     completed = run_cli("osc", path)
     assert completed.returncode == 0, completed.stderr
     values = figures(completed.stdout)
-    assert list(values) == ["iq_lead_deg", "f_ghz", "vpp_i", "vpp_q", "lead_drift_deg"]
+    assert list(values) == ["iq_lead_deg", "f_ghz", "vpp_i", "vpp_q", "lead_drift_deg",
+                            "iq_error_deg", "iq_error_rise_deg", "iq_error_fall_deg",
+                            "iq_error_fund_deg"]
     assert values["iq_lead_deg"] == pytest.approx(90.0, abs=0.01)
     assert values["f_ghz"] == pytest.approx(2.45, rel=1e-5)
     assert values["vpp_i"] == pytest.approx(0.7, rel=1e-3)
@@ -140,6 +164,90 @@ def test_cli_bad_selection_fails(tmp_path, option):
     assert completed.returncode == 1
     assert completed.stdout == ""
     assert "waveform: error" in completed.stderr
+
+
+# both edges and the fundamentals
+
+@pytest.mark.parametrize("lead, shift_i, shift_q, rise, fall", [
+    (90.0, 2.0, 0.0, 92.0, 88.0),
+    (90.0, 0.0, 2.0, 88.0, 92.0),
+    (90.0, -1.5, 0.0, 88.5, 91.5),
+    (-90.0, 2.0, 0.0, -88.0, -92.0),
+])
+def test_duty_offset_splits_the_edges(lead, shift_i, shift_q, rise, fall):
+    time, signal_i, signal_q = offset_quadrature(lead, shift_i, shift_q)
+    result = waveform.measure_osc(time, signal_i, signal_q)
+    assert result.lead_rise_deg == pytest.approx(rise, abs=0.02)
+    assert result.lead_fall_deg == pytest.approx(fall, abs=0.02)
+    assert result.lead_fund_deg == pytest.approx(lead, abs=0.01)
+    assert result.frequency == pytest.approx(FREQUENCY, rel=1e-5)
+    assert abs(result.window_delta_deg) < 0.001
+
+
+@pytest.mark.parametrize("lead, shift_i, shift_q, judged, worse", [
+    (91.0, 2.0, 0.0, 93.0, "rise"),
+    (89.0, 2.0, 0.0, 87.0, "fall"),
+    (91.0, 0.0, 2.0, 93.0, "fall"),
+    (89.0, 0.0, 2.0, 87.0, "rise"),
+])
+def test_worse_edge_is_judged(tmp_path, lead, shift_i, shift_q, judged, worse):
+    time, signal_i, signal_q = offset_quadrature(lead, shift_i, shift_q)
+    result = waveform.measure_osc(time, signal_i, signal_q)
+    assert result.lead_deg == pytest.approx(judged, abs=0.02)
+
+    path = write_record(tmp_path / "osc.txt", time, [signal_i, signal_q])
+    completed = run_cli("osc", path)
+    assert completed.returncode == 0, completed.stderr
+    values = figures(completed.stdout)
+    assert values["iq_lead_deg"] == pytest.approx(judged, abs=0.02)
+    assert values["iq_error_deg"] == pytest.approx(3.0, abs=0.02)
+    assert values[f"iq_error_{worse}_deg"] == pytest.approx(3.0, abs=0.02)
+    other = "fall" if worse == "rise" else "rise"
+    assert values[f"iq_error_{other}_deg"] == pytest.approx(1.0, abs=0.02)
+    assert values["iq_error_fund_deg"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lead", [90.0, 87.3, -45.0])
+@pytest.mark.parametrize("even", [True, False])
+def test_fundamentals_match_edges_on_a_sine(lead, even):
+    time = np.arange(0, LENGTH, STEP) if even else uneven_time()
+    phase = 2 * math.pi * FREQUENCY * time + 0.3
+    signal_i = AMPLITUDE * np.sin(phase)
+    signal_q = 0.2 * np.sin(phase - math.radians(lead))
+    result = waveform.measure_osc(time, signal_i, signal_q)
+    assert result.lead_fund_deg == pytest.approx(lead, abs=0.001)
+    assert result.lead_rise_deg == pytest.approx(result.lead_fund_deg, abs=0.005)
+    assert result.lead_fall_deg == pytest.approx(result.lead_fund_deg, abs=0.005)
+
+
+def test_fundamentals_ignore_offset_on_uneven_steps():
+    time, signal_i, signal_q = offset_quadrature(88.0, 0.0, -2.5, uneven_time())
+    result = waveform.measure_osc(time, signal_i, signal_q)
+    assert result.lead_fund_deg == pytest.approx(88.0, abs=0.01)
+    assert result.lead_rise_deg == pytest.approx(90.5, abs=0.02)
+    assert result.lead_fall_deg == pytest.approx(85.5, abs=0.02)
+    assert result.lead_deg == pytest.approx(85.5, abs=0.02)
+
+
+def test_cli_selects_edge_figures(tmp_path):
+    time, signal_i, signal_q = offset_quadrature(90.0, 0.0, 1.0)
+    path = write_record(tmp_path / "osc.txt", time, [signal_i, signal_q])
+    completed = run_cli("osc", path, "--only", "iq_error_fall_deg", "--only", "iq_error_fund_deg",
+                        "--rename", "iq_error_fall_deg=fall_deg")
+    assert completed.returncode == 0, completed.stderr
+    values = figures(completed.stdout)
+    assert list(values) == ["fall_deg", "iq_error_fund_deg"]
+    assert values["fall_deg"] == pytest.approx(1.0, abs=0.02)
+    assert values["iq_error_fund_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_flat_q_fails(tmp_path):
+    time, signal_i, _ = offset_quadrature(90.0)
+    path = write_record(tmp_path / "osc.txt", time, [signal_i, np.full_like(time, 0.2)])
+    completed = run_cli("osc", path)
+    assert completed.returncode == 1
+    assert "crossing of Q" in completed.stderr
+    assert completed.stdout == ""
 
 
 # void runs
@@ -176,6 +284,35 @@ def test_small_drift_is_not_void():
     drift = math.radians(0.04) * time / LENGTH
     signal_q = AMPLITUDE * np.sin(phase - math.pi / 2 - drift)
     assert not waveform.measure_osc(time, signal_i, signal_q).void
+
+
+def edge_drift_record(shift_rate):
+    # the tanks' lead rises by 0.03 deg and I's duty-cycle shift by shift_rate every 20 ns
+    time = np.arange(0, LENGTH, STEP)
+    phase = 2 * math.pi * FREQUENCY * time + 0.3
+    lead = 90.0 + 0.03 * time / 20e-9
+    signal_i = square_wave(phase, shift_rate * time / 20e-9)
+    signal_q = square_wave(phase - np.radians(lead))
+    return time, signal_i, signal_q
+
+
+@pytest.mark.parametrize("shift_rate, change", [(0.04, 0.07), (-0.04, 0.07), (0.01, 0.04),
+                                                (-0.01, 0.04)])
+def test_drift_takes_the_larger_edge_change(tmp_path, shift_rate, change):
+    time, signal_i, signal_q = edge_drift_record(shift_rate)
+    result = waveform.measure_osc(time, signal_i, signal_q)
+    assert result.window_delta_deg == pytest.approx(change, abs=0.003)
+    assert result.void == (change > waveform.VOID_LIMIT_DEG)
+
+    path = write_record(tmp_path / "osc.txt", time, [signal_i, signal_q])
+    completed = run_cli("osc", path, "--keep-void")
+    assert completed.returncode == 0, completed.stderr
+    assert figures(completed.stdout)["lead_drift_deg"] == pytest.approx(change, abs=0.003)
+    if result.void:
+        voided = run_cli("osc", path)
+        assert voided.returncode == 2
+        assert "void" in voided.stderr
+        assert voided.stdout == ""
 
 
 # bad input
@@ -307,6 +444,65 @@ def test_worst_keeps_void_run_far_from_quadrature(order):
     assert picked["iq_lead_deg"] == 179.4
     assert picked["iq_error_deg"] == pytest.approx(89.4)
     assert picked["lead_drift_deg"] == pytest.approx(4.55)
+
+
+def edge_result(rise, fall, fund, delta=0.0):
+    lead = waveform.worse_edge(rise, fall)
+    return waveform.OscResult(FREQUENCY, lead, 0.7, 0.7, delta, (), rise, fall, fund)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_edge_errors_over_runs(order):
+    runs = [edge_result(93.0, 89.0, 92.9), edge_result(88.0, 86.5, 88.0)]
+    picked = waveform.worst([runs[index] for index in order])
+    assert picked["iq_lead_deg"] == 86.5
+    assert picked["iq_error_deg"] == pytest.approx(3.5)
+    assert picked["iq_error_rise_deg"] == pytest.approx(3.0)
+    assert picked["iq_error_fall_deg"] == pytest.approx(3.5)
+    assert picked["iq_error_fund_deg"] == pytest.approx(2.9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_rising_edge_over_runs(order):
+    runs = [edge_result(87.5, 89.0, 89.5), edge_result(93.2, 88.0, 90.5)]
+    picked = waveform.worst([runs[index] for index in order])
+    assert picked["iq_lead_deg"] == 93.2
+    assert picked["iq_error_deg"] == pytest.approx(3.2)
+    assert picked["iq_error_rise_deg"] == pytest.approx(3.2)
+    assert picked["iq_error_fall_deg"] == pytest.approx(2.0)
+    assert picked["iq_error_fund_deg"] == pytest.approx(0.5)
+
+
+def test_cli_worst_edges_over_files(tmp_path):
+    time, signal_i, signal_q = offset_quadrature(91.0, 2.0, 0.0)
+    rising = write_record(tmp_path / "rising.txt", time, [signal_i, signal_q])
+    time, signal_i, signal_q = offset_quadrature(88.5, 0.0, 1.0)
+    falling = write_record(tmp_path / "falling.txt", time, [signal_i, signal_q])
+    for order in ([rising, falling], [falling, rising]):
+        completed = run_cli("worst", *order)
+        assert completed.returncode == 0, completed.stderr
+        values = figures(completed.stdout)
+        assert values["iq_lead_deg"] == pytest.approx(93.0, abs=0.02)
+        assert values["iq_error_deg"] == pytest.approx(3.0, abs=0.02)
+        assert values["iq_error_rise_deg"] == pytest.approx(3.0, abs=0.02)
+        assert values["iq_error_fall_deg"] == pytest.approx(1.0, abs=0.02)
+        assert values["iq_error_fund_deg"] == pytest.approx(1.5, abs=0.01)
+
+        renamed = run_cli("worst", *order, "--only", "iq_error_fund_deg",
+                          "--rename", "iq_error_fund_deg=fund_deg")
+        assert figures(renamed.stdout) == {"fund_deg": pytest.approx(1.5, abs=0.01)}
+
+
+@pytest.mark.parametrize("bad", ["garbled", "absent"])
+def test_cli_worst_with_a_bad_file_fails(tmp_path, bad):
+    time, signal_i, signal_q = offset_quadrature(90.0)
+    good = write_record(tmp_path / "good.txt", time, [signal_i, signal_q])
+    other = CASES / "garbled_osc.txt" if bad == "garbled" else tmp_path / "absent.txt"
+    for order in ([good, other], [other, good]):
+        completed = run_cli("worst", *order)
+        assert completed.returncode == 1
+        assert completed.stdout == ""
+        assert "waveform: error" in completed.stderr
 
 
 def antiphase_drift_record(path):

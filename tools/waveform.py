@@ -27,11 +27,19 @@ class Window:
     start: float
     stop: float
     frequency: float
-    lead_deg: float
+    lead_rise_deg: float
+    lead_fall_deg: float
+    lead_fund_deg: float
     amplitude_i: float
     amplitude_q: float
 
+    @property
+    def lead_deg(self):
+        return worse_edge(self.lead_rise_deg, self.lead_fall_deg)
 
+
+# lead_deg is the worse edge's lead and window_delta_deg the larger edge change; a result
+# built from one reading alone leaves the per-edge and fundamental leads at lead_deg
 @dataclass
 class OscResult:
     frequency: float
@@ -40,6 +48,14 @@ class OscResult:
     vpp_q: float
     window_delta_deg: float
     windows: tuple
+    lead_rise_deg: float = None
+    lead_fall_deg: float = None
+    lead_fund_deg: float = None
+
+    def __post_init__(self):
+        for name in ("lead_rise_deg", "lead_fall_deg", "lead_fund_deg"):
+            if getattr(self, name) is None:
+                setattr(self, name, self.lead_deg)
 
     @property
     def void(self):
@@ -132,10 +148,19 @@ def wrap_deg(angle):
     return wrapped - 180.0
 
 
-def lead_deg(edges_i, edges_q, period):
-    """Mean angle by which I leads Q, from rising crossings."""
+def error_deg(lead):
+    return abs(wrap_deg(lead - 90.0))
+
+
+def worse_edge(rise_deg, fall_deg):
+    """The lead of the edge farther from quadrature, rising on a tie."""
+    return fall_deg if error_deg(fall_deg) > error_deg(rise_deg) else rise_deg
+
+
+def lead_deg(edges_i, edges_q, period, kind="rising"):
+    """Mean angle by which I leads Q, each I crossing against the nearest Q crossing."""
     if len(edges_q) == 0:
-        raise WaveformError("no rising crossing of Q")
+        raise WaveformError(f"no {kind} crossing of Q")
     angles = []
     for edge in edges_i:
         nearest = edges_q[np.argmin(np.abs(edges_q - edge))]
@@ -144,22 +169,59 @@ def lead_deg(edges_i, edges_q, period):
     return wrap_deg(math.degrees(mean))
 
 
+def fundamental_phase(time, signal, start, stop, frequency):
+    """Phase in rad of the sine at frequency in a fit of sine, cosine and constant over start to stop."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+
+    # trapezoid weights, because the simulator's time steps are not uniform
+    steps = np.diff(grid)
+    weights = np.zeros_like(grid)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+
+    angle = 2 * math.pi * frequency * (grid - start)
+    basis = np.column_stack((np.sin(angle), np.cos(angle), np.ones_like(angle)))
+    root = np.sqrt(weights)
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)
+    if math.hypot(sine, cosine) == 0:
+        raise WaveformError(f"no fundamental in window {start:.4g} to {stop:.4g} s")
+    return math.atan2(cosine, sine)
+
+
+def edge_lead(time, signal_i, signal_q, start, stop, period, rising):
+    kind = "rising" if rising else "falling"
+    edges_i = crossings(time, signal_i, rising)
+    inside = edges_i[(edges_i >= start - 1e-18) & (edges_i <= stop + 1e-18)]
+    if len(inside) == 0:
+        raise WaveformError(f"no {kind} crossing of I in window {start:.4g} to {stop:.4g} s")
+    edges_q = crossings(time, signal_q, rising)
+    nearby_q = edges_q[(edges_q >= start - period) & (edges_q <= stop + period)]
+    return lead_deg(inside, nearby_q, period, kind)
+
+
 def measure_window(time, signal_i, signal_q, start, stop):
     edges = crossings(time, signal_i)
     inside = edges[(edges >= start - 1e-18) & (edges <= stop + 1e-18)]
     if len(inside) < 2:
         raise WaveformError(f"too few crossings in window {start:.4g} to {stop:.4g} s")
-    period = (inside[-1] - inside[0]) / (len(inside) - 1)
+    start, stop = inside[0], inside[-1]
+    period = (stop - start) / (len(inside) - 1)
 
-    edges_q = crossings(time, signal_q)
-    margin = period
-    nearby_q = edges_q[(edges_q >= start - margin) & (edges_q <= stop + margin)]
-    lead = lead_deg(inside, nearby_q, period)
+    # both edges of I and Q clock the samplers, so a duty-cycle error shows on one edge
+    # against the other while the fundamentals keep the tanks' own phase
+    lead_rise = edge_lead(time, signal_i, signal_q, start, stop, period, rising=True)
+    lead_fall = edge_lead(time, signal_i, signal_q, start, stop, period, rising=False)
+    phase_i = fundamental_phase(time, signal_i, start, stop, 1 / period)
+    phase_q = fundamental_phase(time, signal_q, start, stop, 1 / period)
+    lead_fund = wrap_deg(math.degrees(phase_i - phase_q))
 
-    mask = (time >= inside[0]) & (time <= inside[-1])
+    mask = (time >= start) & (time <= stop)
     amplitude_i = (signal_i[mask].max() - signal_i[mask].min()) / 2
     amplitude_q = (signal_q[mask].max() - signal_q[mask].min()) / 2
-    return Window(inside[0], inside[-1], 1 / period, lead, amplitude_i, amplitude_q)
+    return Window(start, stop, 1 / period, lead_rise, lead_fall, lead_fund,
+                  amplitude_i, amplitude_q)
 
 
 def measure_osc(time, signal_i, signal_q, cycles=WINDOW_CYCLES, gap=WINDOW_GAP):
@@ -184,7 +246,9 @@ def measure_osc(time, signal_i, signal_q, cycles=WINDOW_CYCLES, gap=WINDOW_GAP):
 
     early = measure_window(time, signal_i, signal_q, early_start, early_stop)
     late = measure_window(time, signal_i, signal_q, late_start, late_stop)
-    delta = wrap_deg(late.lead_deg - early.lead_deg)
+    delta_rise = wrap_deg(late.lead_rise_deg - early.lead_rise_deg)
+    delta_fall = wrap_deg(late.lead_fall_deg - early.lead_fall_deg)
+    delta = delta_fall if abs(delta_fall) > abs(delta_rise) else delta_rise
     return OscResult(
         frequency=late.frequency,
         lead_deg=late.lead_deg,
@@ -192,6 +256,9 @@ def measure_osc(time, signal_i, signal_q, cycles=WINDOW_CYCLES, gap=WINDOW_GAP):
         vpp_q=2 * late.amplitude_q,
         window_delta_deg=delta,
         windows=(early, late),
+        lead_rise_deg=late.lead_rise_deg,
+        lead_fall_deg=late.lead_fall_deg,
+        lead_fund_deg=late.lead_fund_deg,
     )
 
 
@@ -212,14 +279,17 @@ def worst(results, keep_void=False):
         if result.void and not keep_void:
             raise WaveformError(
                 f"run {index + 1} is void: windows differ by {result.window_delta_deg:.4f} deg")
-    farthest = max(results, key=lambda result: abs(wrap_deg(result.lead_deg - 90.0)))
+    farthest = max(results, key=lambda result: error_deg(result.lead_deg))
     return {
         "iq_lead_deg": farthest.lead_deg,
-        "iq_error_deg": abs(wrap_deg(farthest.lead_deg - 90.0)),
+        "iq_error_deg": error_deg(farthest.lead_deg),
         "vpp_min": min(min(result.vpp_i, result.vpp_q) for result in results),
         "f_ghz_min": min(result.frequency for result in results) / 1e9,
         "f_ghz_max": max(result.frequency for result in results) / 1e9,
         "lead_drift_deg": max(abs(result.window_delta_deg) for result in results),
+        "iq_error_rise_deg": max(error_deg(result.lead_rise_deg) for result in results),
+        "iq_error_fall_deg": max(error_deg(result.lead_fall_deg) for result in results),
+        "iq_error_fund_deg": max(error_deg(result.lead_fund_deg) for result in results),
     }
 
 
@@ -286,14 +356,20 @@ def osc_figures(result):
         "vpp_i": result.vpp_i,
         "vpp_q": result.vpp_q,
         "lead_drift_deg": abs(result.window_delta_deg),
+        "iq_error_deg": error_deg(result.lead_deg),
+        "iq_error_rise_deg": error_deg(result.lead_rise_deg),
+        "iq_error_fall_deg": error_deg(result.lead_fall_deg),
+        "iq_error_fund_deg": error_deg(result.lead_fund_deg),
     }
 
 
 def void_message(path, result):
     early, late = result.windows
-    return (f"{path}: void run, lead angle {early.lead_deg:.4f} deg in the window from "
-            f"{early.start * 1e9:.3f} ns and {late.lead_deg:.4f} deg in the window from "
-            f"{late.start * 1e9:.3f} ns differ by more than {VOID_LIMIT_DEG} deg")
+    return (f"{path}: void run, lead angle at rising and falling edges "
+            f"{early.lead_rise_deg:.4f} and {early.lead_fall_deg:.4f} deg in the window from "
+            f"{early.start * 1e9:.3f} ns and {late.lead_rise_deg:.4f} and "
+            f"{late.lead_fall_deg:.4f} deg in the window from {late.start * 1e9:.3f} ns "
+            f"differ by more than {VOID_LIMIT_DEG} deg")
 
 
 def main(argv=None):
