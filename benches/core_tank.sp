@@ -2,7 +2,7 @@ qvco core_tank: the core alone with two lumped tanks of kit capacitors, wrong-mo
 
 .include circuit/qvco_core.spice
 .include circuit/ind_q10.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 vsup vdd 0 {vdd}
 
@@ -38,7 +38,7 @@ binjq qp0 qn0 i = 2m*v(win)*cos(2*3.14159265*2.45e9*time)
 set wr_singlescale
 set wr_vecnames
 save v(ip0) v(in0) v(qp0) v(qn0)
-tran 5p 120n
+tran 10p 120n
 wrdata core_tank.txt v(ip0)-v(in0) v(qp0)-v(qn0)
 .endc
 .end

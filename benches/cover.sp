@@ -2,7 +2,7 @@ qvco cover: BAND 15 at 0.2 V and BAND 0 at 1.0 V, VAR 4, coverage before trim
 
 .include circuit/qvco.spice
 .include benches/loads/div2_load.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 .param band0=1 band1=1 band2=1 band3=1 var0=0 var1=0 var2=1 icur0=0 icur1=0 icur2=1
 .param vtune_v=0.2 en_start=1 ten=0

@@ -2,7 +2,7 @@ qvco headroom: current bank source-drain voltage and core current in steady osci
 
 .include circuit/qvco.spice
 .include benches/loads/div2_load.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 .param band0=1 band1=1 band2=1 band3=1 var0=0 var1=0 var2=1 icur0=0 icur1=0 icur2=0
 .param vtune_v=0.6 en_start=1 ten=0
@@ -28,7 +28,7 @@ foreach code 0 7
   save @n.xdut.xcore.xmir.nsg13_lv_pmos[ids]
 
   * steady oscillation only, after the gate preset has gone
-  tran 5p 50n 38n
+  tran 10p 50n 38n
 
   let vsdi = v(vdd) - v(xdut.xcore.vtopi)
   let vsdq = v(vdd) - v(xdut.xcore.vtopq)

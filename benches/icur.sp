@@ -2,7 +2,7 @@ qvco icur search: lowest ICUR code of each band that meets swing, tank amplitude
 
 .include circuit/qvco.spice
 .include benches/loads/div2_load.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * chain 0 runs BAND 0 to 7, chain 1 BAND 8 to 15, each row of the search names its chain
 .param chain=0

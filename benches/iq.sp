@@ -2,7 +2,7 @@ qvco iq: I-to-Q error from 90 degrees at BAND 0, at or above 2.60 GHz at every c
 
 .include circuit/qvco.spice
 .include benches/loads/div2_load.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 * band 0 at 0.6 V: the least band capacitance, mid-slope on the varactors; a fixed mismatch
 * gives a larger error where the tank capacitance is less (design review Q4); band 1 at 0.6 V
@@ -19,7 +19,11 @@ qvco iq: I-to-Q error from 90 degrees at BAND 0, at or above 2.60 GHz at every c
 set wr_singlescale
 set wr_vecnames
 save v(ip) v(in) v(qp) v(qn)
-tran 5p 65n
+
+* trapezoidal steps of 10 ps read the error within 0.003 deg of gear steps of 5 ps in 0.6 of the
+* time (2.020 against 2.018 deg at slow, seed 16, and 1.287 against 1.285 deg at fast, seed 13),
+* but the frequency 0.2 % low, so the post prints no frequency
+tran 10p 65n
 wrdata iq.txt v(ip)-v(in) v(qp)-v(qn)
 .endc
 .end

@@ -2,7 +2,7 @@ qvco load isolation: macro supply power at BAND 8 with the latch tails at 300 uA
 
 .include circuit/qvco.spice
 .include benches/loads/div2_load.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 .param band0=0 band1=0 band2=0 band3=1 var0=0 var1=0 var2=1 icur0=0 icur1=1 icur2=0
 .param vtune_v=0.6 en_start=1 ten=0
@@ -13,7 +13,7 @@ qvco load isolation: macro supply power at BAND 8 with the latch tails at 300 uA
 
 .control
 save i(vsup) v(vdd)
-tran 5p 30n
+tran 10p 30n
 meas tran isup_nominal avg i(vsup) from=15n to=30n
 meas tran vsupply avg v(vdd) from=15n to=30n
 let power_mw = -isup_nominal*vsupply*1e3
@@ -23,7 +23,7 @@ set nominal = "$&isup_nominal"
 
 alterparam load_itail = 600u
 reset
-tran 5p 30n
+tran 10p 30n
 meas tran isup_doubled avg i(vsup) from=15n to=30n
 
 let delta = abs(isup_doubled/$nominal - 1)*100

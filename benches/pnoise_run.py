@@ -37,7 +37,9 @@ INPUTS = {"qvco": ROOT / "circuit" / "qvco.spice",
 # sequential injection: one saved run with no injection, then for each tank runs of
 # PULSES_PER_RUN pulses one after another, each pulse SETTLE + MEASURE + 1 cycles after the last;
 # STOP holds the first pulse (after RECORD_START and a window of MEASURE cycles) and four more spacings
-STEP = 4e-12
+# trapezoidal steps of 8 ps: the same frequency error as gear steps of 4 ps (about 0.13 %), half the
+# wall time (893 s against 1815 s) and the estimate within 0.01 dB of them at slow, 105 C
+STEP = 8e-12
 STOP = 44e-9
 RECORD_START = 10e-9
 PULSES_PER_RUN = 4
@@ -165,8 +167,8 @@ def fit(points):
 
 def search(setup, files, band):
     # both vtune ends of one band per round, then fits through the measured points. The search
-    # runs at the bench's own step, because 8 ps read 0.35% low against 4 ps at slow, BAND 6, and
-    # C(V) bends enough there that one straight-line fit left the carrier 0.8% high.
+    # runs at the bench's own step, because gear steps of 8 ps read 0.35% low against 4 ps at slow,
+    # BAND 6, and C(V) bends enough there that one straight-line fit left the carrier 0.8% high.
     tried = set()
     for _ in range(SEARCH_ROUNDS):
         tried.add(band)
@@ -219,7 +221,7 @@ def circuit_text(files, band, vtune):
         f".include {files['netlist']}",
         f".include {files['qvco']}",
         f".include {files['load']}",
-        ".option method=gear reltol=1e-4",
+        ".option method=trap reltol=1e-4",
         "",
         f".param {bits} var0=0 var1=0 var2=1",
         f".param vtune_v={vtune} en_start=1 ten=0",

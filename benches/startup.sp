@@ -2,17 +2,19 @@ qvco startup: EN 50% to 90% of the final buffer amplitude from tank noise, BAND 
 
 .include circuit/qvco.spice
 .include benches/loads/div2_load.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 .param band0=1 band1=1 band2=1 band3=1 var0=0 var1=0 var2=1 icur0=0 icur1=0 icur2=1
 .param vtune_v=0.6 en_start=0 ten=2n
 .include benches/fixture.spice
 
-* tank noise seed, seeded and repeatable: 4 uA rms held for 5 ps is 2*(4 uA)^2*5 ps
+* tank noise seed, seeded and repeatable: 2 uA rms held for 20 ps is 2*(2 uA)^2*20 ps
 * = 1.6e-22 A^2/Hz one-sided at low frequency, the order of the .noise density across a
-* tank at the balanced point (3.2e-22 A^2/Hz printed by the pnoise bench at slow, 105 C)
-inoisei xdut.ip0 xdut.in0 dc 0 trrandom(2 5p 0 4u)
-inoiseq xdut.qp0 xdut.qn0 dc 0 trrandom(2 5p 0 4u)
+* tank at the balanced point (3.2e-22 A^2/Hz printed by the pnoise bench at slow, 105 C).
+* The hold sets a breakpoint at every change, so it is 20 ps, which keeps the density within about 1 % up to
+* 2.8 GHz (sinc squared).
+inoisei xdut.ip0 xdut.in0 dc 0 trrandom(2 20p 0 2u)
+inoiseq xdut.qp0 xdut.qn0 dc 0 trrandom(2 20p 0 2u)
 
 .control
 set wr_singlescale
@@ -20,7 +22,7 @@ set wr_vecnames
 save v(ip) v(in) v(qp) v(qn) v(xdut.vbp)
 
 * lowest band
-tran 5p 50n
+tran 10p 50n
 meas tran vbp_final avg v(xdut.vbp) from=40n to=50n
 let vbp_high = 1.01*vbp_final
 let vbp_low = 0.99*vbp_final
@@ -43,7 +45,7 @@ alterparam icur0 = 1
 alterparam icur1 = 0
 alterparam icur2 = 0
 reset
-tran 5p 50n
+tran 10p 50n
 wrdata startup_band0.txt v(ip)-v(in) v(qp)-v(qn)
 .endc
 .end

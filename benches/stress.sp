@@ -2,7 +2,7 @@ qvco stress: peak voltage across the thin-oxide devices, BAND 0 and BAND 15 at 0
 
 .include circuit/qvco.spice
 .include benches/loads/div2_load.spice
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 
 .param band0=0 band1=0 band2=0 band3=0 var0=0 var1=0 var2=1 icur0=1 icur1=0 icur2=0
 .param vtune_v=0.2 en_start=1 ten=0
@@ -34,7 +34,7 @@ foreach band 0 15
   end
 
   * steady state only, after the start-up drive and the gate preset have gone
-  tran 5p 50n 38n
+  tran 10p 50n 38n
 
   * band switches, gate against both switch nodes and the substrate
   let vswitch = 0
