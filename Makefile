@@ -9,7 +9,7 @@ CROSSINGS := slow_bcs,fast_low,fast_wcs
 
 .PHONY: sim test pytest signoff layout picture blocks icur crossings
 
-sim:
+sim: layout
 	signoff sim signoff/qvco.toml osc cover --corner tt
 
 test: pytest layout signoff
