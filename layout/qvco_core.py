@@ -62,7 +62,7 @@ labels = {}
 
 
 def label(layer, text, x, y):
-    labels[text] = (layer, x, y)
+    labels.setdefault(text, []).append((layer, x, y))
 
 
 def via(level, x, y, pads=True):
@@ -259,11 +259,12 @@ pmos_y = gate_op + 1.3
 pmos_op = pmos_y + 12.5 / 2 + 0.9
 pmos_on = pmos_op + 1.0
 pmos_top = pmos_on + 1.0
-pmos_vdd = pmos_top + 1.0
-cm_rail_y = pmos_vdd + 1.4
+cm_rail_y = pmos_top + 2.4
 bank_rail_y = cm_rail_y + 5.0
-bank_drain = bank_rail_y + 1.5
-bank_y = bank_drain + 1.0
+drain_low = bank_rail_y + 1.5
+drain_high = drain_low + 1.5
+drain_mirror = drain_high + 1.5
+bank_y = drain_mirror + 1.0
 bank_vbp = bank_y + 6.0 + 1.3
 bank_gates = {"vbp": bank_vbp, "g0": bank_vbp + 1.0, "g1": bank_vbp + 2.0, "g2": bank_vbp + 3.0}
 
@@ -293,13 +294,12 @@ for shield in channel["vss"]:
     square("m5", 0.0, shield.y, 0.7)
 
 
-def pair_row(kind, w, roles, y_active, gates_up, sd_tracks, gate_tracks, local):
-    rail = "vss" if kind == "nmos" else "vdd"
+def pair_row(kind, w, roles, y_active, gates_up, sd_tracks, gate_tracks, local, body):
     devices = []
     for k, role in enumerate(PATTERN):
         x = local(PAIR_X0 + k * PAIR_PITCH, 1.66)
         if role == "dummy":
-            devices.append(Device(kind, w, 0.3, 2, [rail] * 3, None, x))
+            devices.append(Device(kind, w, 0.3, 2, [body] * 3, None, x))
         else:
             source, drain, gate = roles[role]
             devices.append(Device(kind, w, 0.3, 2, [source, drain, source], gate, x))
@@ -333,23 +333,26 @@ def draw_half(name):
     gate_c = track(half["gate_c"], coupling_gate_c)
     gate_d = track(half["gate_d"], coupling_gate_d)
     pair_row("nmos", 6.56, {"a": ("vss", "a", "gate_c"), "b": ("vss", "b", "gate_d")}, coupling_y, False,
-             {"a": drain_a, "b": drain_b, "vss": vss_rail}, {"gate_c": gate_c, "gate_d": gate_d}, local)
+             {"a": drain_a, "b": drain_b, "vss": vss_rail}, {"gate_c": gate_c, "gate_d": gate_d}, local,
+             "vss")
 
     # nmos cross pair
     cross = {"op": own("op", cross_op), "on": own("on", cross_on), "vss": vss_rail}
     gates = {"on": own("on", gate_on), "op": own("op", gate_op)}
     roles = {"a": ("vss", "op", "on"), "b": ("vss", "on", "op")}
-    pair_row("nmos", 8.2, roles, cross_y, True, cross, gates, local)
+    pair_row("nmos", 8.2, roles, cross_y, True, cross, gates, local, "vss")
 
-    # pmos cross pair, gates down into the channel it shares with the nmos pair
+    # pmos cross pair, gates down into the channel it shares with the nmos pair. Its dummies
+    # reach up to the well's own tap row, because a dummy at vdd in a well at the tank common
+    # mode would forward-bias its p+
+    cm_rail = track(half["cm"], cm_rail_y, 1.2, tapped=True)
     pmos = {"op": own("op", pmos_op), "on": own("on", pmos_on),
-            "top": track(half["top"], pmos_top), "vdd": track("vdd", pmos_vdd)}
+            "top": track(half["top"], pmos_top), "cm": cm_rail}
     roles = {"a": ("top", "op", "on"), "b": ("top", "on", "op")}
-    pair_row("pmos", 12.5, roles, pmos_y, False, pmos, gates, local)
+    pair_row("pmos", 12.5, roles, pmos_y, False, pmos, gates, local, "cm")
 
     # the pair's own well at the tank common mode, apart from the banks' vdd well, so the
     # body bias of one core never reaches the other
-    cm_rail = track(half["cm"], cm_rail_y, 1.2, tapped=True)
     rect("nwell", sign * (PAIR_X0 - 1.2), pmos_y - 1.0, sign * (pair_end + 1.2), cm_rail_y + 1.0)
     ends = sorted([sign * (PAIR_X0 - 0.5), sign * (pair_end + 0.5)])
     tap_strip("ntap1", ends[0], ends[1], cm_rail_y, cm_rail)
@@ -422,47 +425,83 @@ def draw_half(name):
 halves = {name: draw_half(name) for name in HALVES}
 
 # pmos array: both banks and the mirror unit in one row, the mirror in the middle and a dummy
-# at each end, so that gradients shift the two core currents and the mirror alike
+# at each end. The right side holds BANK_UNITS from the mirror outward and the left side the
+# same with i and q swapped, so each bank is the other's mirror image and a supply drop that is
+# symmetric about the centre reaches both alike. At the nominal code (vbp and g0 units on) the
+# centroid of each bank lies on the mirror's, so a linear gradient moves both core currents alike
 
 BANK_PITCH = 5.2
 MIRROR_PITCH = 6.6
-BANK_GATES = ["vbp", "g2", "g1", "vbp", "g2", "g0", "vbp", "g2", "g1", "vbp", "g2", "vbp"]
+BANK_UNITS = [("g0", "i"), ("vbp", "q"), ("vbp", "i"), ("vbp", "q"), ("g2", "i"), ("vbp", "q"),
+              ("g2", "q"), ("vbp", "i"), ("g1", "q"), ("g2", "q"), ("g1", "i"), ("g2", "i")]
 
 bank_vdd = track("vdd", bank_rail_y, 1.2, tapped=True)
 bank_tracks = {net: track(net, y) for net, y in bank_gates.items()}
-drain = {"vmir": track("vmir", bank_drain, 1.2),
-         "vtopi": track("vtopi", bank_drain, 1.2, strap=True),
-         "vtopq": track("vtopq", bank_drain, 1.2, strap=True)}
 devices = []
 for k in range(4):
     x = (k - 2) * MIRROR_PITCH + (MIRROR_PITCH - 5.74) / 2
     devices.append(Device("pmos", 48, 0.3, 8, ["vdd", "vmir"] * 4 + ["vdd"], "vbp", x))
+mos_row(devices, bank_y, True, {"vdd": bank_vdd, "vmir": track("vmir", drain_mirror, 1.2)}, bank_tracks)
+
+# each side's own core drains into the low track, next to the vdd rail, and the other core
+# into the high one, so the two top nodes see the same neighbours. The tracks swap levels
+# over the mirror unit: vtopi on Metal3 at the centre line, vtopq on Metal4 beside it
 bank_in = 2 * MIRROR_PITCH + 0.4
 bank_out = bank_in + 12 * BANK_PITCH + 4.38
+CROSS = 2.2
+drains = {}
 for name, sign in (("i", -1), ("q", 1)):
+    own_top, other_top = HALVES[name]["top"], HALVES[OTHER[name]]["top"]
+    drains[name] = {own_top: track(own_top, drain_low, 1.2, strap=True),
+                    other_top: track(other_top, drain_high, 1.2, strap=True)}
+    devices = []
     for k in range(13):
         x = bank_in + k * BANK_PITCH
         x = x if sign > 0 else -x - 4.38
         if k == 12:
             devices.append(Device("pmos", 36, 0.3, 6, ["vdd"] * 7, None, x))
         else:
-            strips = ["vdd", HALVES[name]["top"]] * 3 + ["vdd"]
-            devices.append(Device("pmos", 36, 0.3, 6, strips, BANK_GATES[k], x))
-mos_row(devices, bank_y, True, {"vdd": bank_vdd, **drain}, bank_tracks)
+            gate, core = BANK_UNITS[k]
+            core = core if sign > 0 else OTHER[core]
+            strips = ["vdd", HALVES[core]["top"]] * 3 + ["vdd"]
+            devices.append(Device("pmos", 36, 0.3, 6, strips, gate, x))
+    mos_row(devices, bank_y, True, {"vdd": bank_vdd, **drains[name]}, bank_tracks)
+
+# half of each bank's current crosses here, up to 1.25 mA, so the crossing is at least 2.1 um
+# wide and each of its Via3 ends has eight cuts
+drains["i"]["vtopi"].reach(0.0)
+drains["q"]["vtopi"].reach(0.0)
+rect("m3", -1.25, drain_low - 0.6, 1.25, drain_high + 0.6)
+drains["i"]["vtopq"].reach(-CROSS)
+drains["q"]["vtopq"].reach(CROSS)
+rect("m4", -CROSS - 1.6, drain_low - 1.9, -CROSS + 0.5, drain_high + 0.6)
+rect("m4", -CROSS - 1.6, drain_low - 1.9, CROSS + 1.6, drain_low + 0.6)
+for k in range(4):
+    for dy in (-0.24, 0.24):
+        square("via3", -CROSS + 0.2 - 0.48 * k, drain_high + dy, 0.19)
+        square("via3", CROSS - 0.2 + 0.48 * k, drain_low + dy, 0.19)
+
+# the vtopq crossing on Metal4 sits close under the vdd strap, so a Metal4 plate on the vtopi
+# track beside it gives both top nodes the same load (7.2 um, trimmed on the extracted netlist)
+rect("m4", CROSS - 0.5, drain_high - 0.6, CROSS + 6.7, drain_high + 0.6)
+for dy in (-0.24, 0.24):
+    square("via3", CROSS + 0.2, drain_high + dy, 0.19)
+
 rect("nwell", -bank_out - 1.8, bank_rail_y - 1.0, bank_out + 1.8, bank_y + 7.0)
 tap_strip("ntap1", -bank_out - 1.0, bank_out + 1.0, bank_rail_y, bank_vdd)
-label("m2", "vmir", 0.0, bank_drain)
-label("m2", "vbp", -60.0, bank_vbp)
+label("m2", "vmir", 0.0, drain_mirror)
+label("m2", "vbp", -45.0, bank_vbp)
 
 # bank current down to the pair sources, a column every 6 um
 for name, sign in (("i", -1), ("q", 1)):
+    net = HALVES[name]["top"]
     for k in range(7):
         x = sign * (PAIR_X0 + 2.5 + 6.0 * k)
-        column(x, pmos_top, bank_drain, 1.0)
+        column(x, pmos_top, drain_low, 1.0)
         for dx in (-0.24, 0.24):
             via(2, x + dx, pmos_top, pads=False)
         halves[name]["top"].reach(x)
-        drain[HALVES[name]["top"]].reach(x)
+        drains[name][net].reach(x)
 
 # supplies
 # Metal5 straps are sized at 0.5 mA/um, a quarter of the 2 mA/um that the SG13G2 process
@@ -470,23 +509,21 @@ for name, sign in (("i", -1), ("q", 1)):
 # 2.5 mA and the mirror's 0.9 mA) takes 12 um. Metal2 rails are tapped at most 12 um apart, about
 # 0.5 mA a tap, against 1.6 mA for a tap's four 0.4 mA cuts
 STRAP = 12.0
-vdd_low = pmos_vdd - 0.8
+vdd_low = pmos_top + 0.2
 vdd_high = max(bank_rail_y + 0.8, vdd_low + STRAP)
 rect("m5", -EDGE + 3.0, vdd_low, EDGE - 3.0, vdd_high)
-label("m5", "vdd", EDGE - 6.0, (vdd_low + vdd_high) / 2)
+# vdd is pinned at both ends of the strap, so the drop along it is symmetric about the centre
+for sign in (-1, 1):
+    label("m5", "vdd", sign * (EDGE - 6.0), (vdd_low + vdd_high) / 2)
 rect("m5", -pair_end - 1.0, vss_rail_y - STRAP / 2, pair_end + 1.0, vss_rail_y + STRAP / 2)
 
 PAIR_TAPS = [PAIR_X0 + 5.5 + 12.0 * k for k in range(4)]
 for sign in (-1, 1):
-    for x in PAIR_TAPS:
-        stack(sign * x, pmos_vdd, 2, 5, 0.9)
     for x in [5.0, 10.0] + PAIR_TAPS + [66.0, 76.0]:
         stack(sign * x, bank_rail_y, 2, 5)
     for x in [PAIR_X0 + 2.0 + 11.0 * k for k in range(4)] + [pair_end - 1.5]:
         stack(sign * x, vss_rail_y, 2, 5)
         stack(sign * x, coupling_shield, 2, 5)
-for name, sign in (("i", -1), ("q", 1)):
-    halves[name]["vdd"].reach(*[sign * x for x in PAIR_TAPS])
 
 # bank switches above the array
 
@@ -558,9 +595,9 @@ label("tm1", "vss", 0.0, vss_rail_y)
 for item in tracks:
     item.draw()
 for name in PORTS:
-    layer, x, y = labels[name]
-    square(PINS[layer], x, y, 0.4)
-    top.shapes(layout.layer(*PINS[layer])).insert(pya.Text(name, pya.Trans(nm(x), nm(y))))
+    for layer, x, y in labels[name]:
+        square(PINS[layer], x, y, 0.4)
+        top.shapes(layout.layer(*PINS[layer])).insert(pya.Text(name, pya.Trans(nm(x), nm(y))))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
