@@ -41,17 +41,17 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-blocks:
+blocks: layout
 	signoff sim signoff/qvco.toml $(BLOCKS) --corner tt,slow,fast --out build/signoff/blocks
 	signoff sim signoff/qvco_devices.toml core_op --corner tt,slow,fast --out build/signoff/blocks_devices
 
 # outside CI: results are recorded in doc/crossings.rst
-crossings:
+crossings: layout
 	-signoff sim benches/crossings/qvco.toml $(BLOCKS) osc startup --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings
 	signoff sim benches/crossings/qvco_devices.toml core_op --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings_devices
 
 # lowest icur code of each band at slow, outside CI: two chains of 8 bands, run side by side
 ICUR_OUT ?= build/signoff/icur
-icur:
+icur: layout
 	signoff sim benches/icur.toml icur --corner slow -j 2 --out $(ICUR_OUT)
 	$(PYTHON) benches/icur_table.py $(ICUR_OUT)/spec/values.csv
