@@ -32,6 +32,7 @@ DRAWN = [("g0", "i"), ("vbp", "q"), ("vbp", "i"), ("vbp", "q"), ("g2", "i"), ("v
 EARLIER = [(gate, "q") for gate in
            ["vbp", "g2", "g1", "vbp", "g2", "g0", "vbp", "g2", "g1", "vbp", "g2", "vbp"]]
 OTHER = {"i": "q", "q": "i"}
+GATE_UNITS = {"vbp": 5, "g0": 1, "g1": 2, "g2": 4}
 
 
 class ModelError(Exception):
@@ -40,6 +41,13 @@ class ModelError(Exception):
 
 def units(pattern, swap_left):
     """(bank, gate, source strip x positions) of every unit; the right side holds pattern."""
+    gates = [gate for gate, _ in pattern]
+    if {gate: gates.count(gate) for gate in set(gates)} != GATE_UNITS:
+        raise ModelError(f"pattern does not hold the units {GATE_UNITS} of one side")
+    unknown = {bank for _, bank in pattern} - set(OTHER)
+    if unknown:
+        raise ModelError(f"unknown bank {sorted(unknown)} in pattern")
+
     placed = []
     for sign in (-1, 1):
         for k, (gate, bank) in enumerate(pattern):
@@ -62,6 +70,8 @@ def mirror_strips():
 
 def solve(sinks, pins):
     """Rail voltage below vdd at every sink position, for currents in A drawn at x."""
+    if not pins or any(not STRAP_ENDS[0] <= x <= STRAP_ENDS[1] for x in pins):
+        raise ModelError(f"vdd pins {list(pins)} not on the strap")
     taps = sorted([-x for x in TAPS] + TAPS)
     strap_x = sorted(set(taps) | set(pins) | set(STRAP_ENDS))
     rail_x = sorted(set(taps) | {x for x, _ in sinks})
@@ -96,6 +106,10 @@ def solve(sinks, pins):
 
 
 def bank_drops(pattern, swap_left, code, unit_amps, mirror_amps, pins):
+    if not 0 <= code <= 7:
+        raise ModelError(f"code {code} outside 0 to 7")
+    if unit_amps < 0 or mirror_amps < 0:
+        raise ModelError("negative unit or mirror current")
     on = {"vbp"} | {f"g{bit}" for bit in range(3) if code >> bit & 1}
     placed = [item for item in units(pattern, swap_left) if item[1] in on]
     sinks = [(x, unit_amps / len(strips)) for _, _, strips in placed for x in strips]

@@ -23,11 +23,14 @@ class StepError(Exception):
 
 
 def stepped_cells(text, core, step_mv):
+    if core not in INSTANCES:
+        raise StepError(f"unknown core {core!r}")
     match = re.search(r"^\.subckt\s+qvco_half\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
     if not match:
         raise StepError("no subcircuit qvco_half")
     lines = match.group(0).splitlines()
     lines[0] = re.sub(r"^(\.subckt\s+)qvco_half\b", rf"\g<1>{STEPPED}", lines[0], flags=re.I)
+    lines[-1] = f".ends {STEPPED}"
 
     # bank units: source and bulk move to the stepped rail
     count = 0
@@ -70,8 +73,10 @@ def spice_init(source):
     raise StepError(f"{source}: no spice/.spiceinit above the run")
 
 
-def rerun(source, folder, core, step_mv):
+def prepare(source, folder, core, step_mv):
     init = spice_init(source)
+    if folder == source or source in folder.parents or folder in source.parents:
+        raise StepError(f"{folder}: the copy must lie beside the run {source}")
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(source, folder)
@@ -82,7 +87,17 @@ def rerun(source, folder, core, step_mv):
     cells.write_text(stepped_cells(cells.read_text(), core, step_mv))
 
     deck = folder / "run.sp"
-    deck.write_text(deck.read_text().replace(str(source), str(folder)))
+    text = deck.read_text().replace(str(source), str(folder))
+    # the stepped netlist is only used if the deck reads the copy's own cells.spice
+    includes = re.findall(r"^\.include\s+(\S+)", text, re.M | re.I)
+    if not any((folder / name.strip("'\"")).resolve() == cells.resolve() for name in includes):
+        raise StepError(f"{deck}: no .include of the run's cells.spice")
+    deck.write_text(text)
+    return deck
+
+
+def rerun(source, folder, core, step_mv):
+    deck = prepare(source, folder, core, step_mv)
     with open(folder / "run.log", "w") as log:
         completed = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
