@@ -82,6 +82,9 @@ class Setup:
     fm_quiet: list = field(default_factory=list)
     fm_quiet_reason: str = ""
     ngspice: str = "ngspice"
+    # node pairs that take each tank's charge and .noise source in its place; the phase is
+    # still read across the tank
+    injections: list = field(default_factory=list)
 
 
 @dataclass
@@ -254,6 +257,15 @@ def source_lines(tanks, values):
     # each tank gets a current source that drives charge into its first node
     return [f"ipnoise{index + 1} {negative} {positive} {values[index]}"
             for index, (positive, negative) in enumerate(tanks)]
+
+
+def injection_pairs(setup):
+    if not setup.injections:
+        return setup.tanks
+    if len(setup.injections) != len(setup.tanks):
+        raise EstimatorError(f"{len(setup.injections)} injection pairs for "
+                             f"{len(setup.tanks)} tanks")
+    return setup.injections
 
 
 def probe(term):
@@ -482,7 +494,7 @@ def noise_body(setup, source):
     if match:
         tank_values[int(match.group(1)) - 1] = "dc 0 ac 1"
     stepped = re.fullmatch(r"ipnoise_fm_([a-z0-9]+)_1", source)
-    return (source_lines(setup.tanks, tank_values)
+    return (source_lines(injection_pairs(setup), tank_values)
             + fm_lines(setup.fm_terms, ac=stepped.group(1) if stepped else None))
 
 
@@ -512,7 +524,7 @@ def idle_sources(setup):
 
 
 def transient(setup, name, sources, stop, fm_body=None, save_probes=False):
-    body = source_lines(setup.tanks, sources)
+    body = source_lines(injection_pairs(setup), sources)
     body += fm_body if fm_body is not None else fm_lines(setup.fm_terms)
     body += ic_lines(setup.start_ic)
     uic = " uic" if setup.start_uic else ""
@@ -785,6 +797,19 @@ def fm_results(setup, steps, center, noises, transfers):
 
 # whole estimate
 
+def worst_tracking(setup, results):
+    """Worst tracking over the results of inject; fails past the limits."""
+    worst = Tracking(max(result[1].phase_deg for result in results),
+                     max(result[1].amplitude for result in results), setup.measure_cycles)
+    if worst.phase_deg > TRACK_PHASE_DEG or worst.amplitude > TRACK_AMPLITUDE:
+        raise EstimatorError(
+            f"an injected run does not track the saved run before its first pulse over "
+            f"{setup.measure_cycles} cycles: phase error {worst.phase_deg:.4f} deg (limit "
+            f"{TRACK_PHASE_DEG}), amplitude error {100 * worst.amplitude:.4f}% (limit "
+            f"{100 * TRACK_AMPLITUDE:g}%)")
+    return worst
+
+
 def estimate(setup):
     if setup.charge <= 0:
         raise EstimatorError("injected charge must be positive")
@@ -832,14 +857,7 @@ def estimate(setup):
         pool.shutdown(wait=True, cancel_futures=True)
 
     rows = [row for result in results for row in result[0]]
-    worst = Tracking(max(result[1].phase_deg for result in results),
-                     max(result[1].amplitude for result in results), setup.measure_cycles)
-    if worst.phase_deg > TRACK_PHASE_DEG or worst.amplitude > TRACK_AMPLITUDE:
-        raise EstimatorError(
-            f"an injected run does not track the saved run before its first pulse over "
-            f"{setup.measure_cycles} cycles: phase error {worst.phase_deg:.4f} deg (limit "
-            f"{TRACK_PHASE_DEG}), amplitude error {100 * worst.amplitude:.4f}% (limit "
-            f"{100 * TRACK_AMPLITUDE:g}%)")
+    worst = worst_tracking(setup, results)
     isf, tanks = combine_isf(setup, rows, densities, amplitudes)
 
     fm = []
