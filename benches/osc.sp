@@ -14,16 +14,18 @@ qvco osc: wrong-mode start at BAND 0, 8 and 15, I-to-Q lead, supply power and th
 .include benches/kick.spice
 .include benches/gate_preset.spice
 
-* the core's devices are extracted and cannot be probed, so a bank unit copy at the same vbp, vdd and
-* top node gives the core current, and an rhigh copy of the common-mode resistors gives their value
+* the core's devices are extracted and cannot be probed, so a bank unit copy at the same vbp, supply
+* and top node gives the core current, and an rhigh copy of the common-mode resistors gives their
+* value. The copies have supplies of their own, so the power figure stays the macro's.
 vunits units 0 {5 + icur0 + 2*icur1 + 4*icur2}
+vrepsup repvdd 0 {vdd}
 evbp repgate 0 xdut.vbp 0 1
 evtopi reptopi 0 xdut.xcore.vtopi 0 1
 evtopq reptopq 0 xdut.xcore.vtopq 0 1
-vrepi vdd repsi 0
-vrepq vdd repsq 0
-xrepi reptopi repgate repsi vdd sg13_lv_pmos w=36u l=0.3u ng=6
-xrepq reptopq repgate repsq vdd sg13_lv_pmos w=36u l=0.3u ng=6
+vrepi repvdd repsi 0
+vrepq repvdd repsq 0
+xrepi reptopi repgate repsi repvdd sg13_lv_pmos w=36u l=0.3u ng=6
+xrepq reptopq repgate repsq repvdd sg13_lv_pmos w=36u l=0.3u ng=6
 vrcma rcma 0 0.41
 vrcmb rcmb 0 0.4
 xrcm rcma rcmb 0 rhigh w=0.5u l=7.4u
