@@ -18,7 +18,7 @@ set wr_vecnames
 save v(ip) v(in) v(qp) v(qn)
 
 * lowest band, lowest tune
-tran 5p 65n
+tran 4p 65n
 wrdata cover_low.txt v(ip)-v(in) v(qp)-v(qn)
 
 * highest band, highest tune
@@ -32,7 +32,7 @@ alterparam icur2 = 0
 alterparam vtune_v = 1.0
 alterparam finj = 2.85e9
 reset
-tran 5p 65n
+tran 4p 65n
 wrdata cover_high.txt v(ip)-v(in) v(qp)-v(qn)
 .endc
 .end

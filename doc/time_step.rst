@@ -2,7 +2,7 @@ Integration method and time step
 ================================
 
 The whole-macro testbenches use ngspice's trapezoidal integration. Benches whose figures are
-frequencies (cover and pushing) take 5 ps steps, and the others (osc, iq, swing, startup, stress,
+frequencies take 4 ps steps (cover) and 5 ps steps (pushing, which reads below 2.5 GHz), and the others (osc, iq, swing, startup, stress,
 load_isolation, headroom and the core's core_tank) take 10 ps steps, because their figures are
 angles, amplitudes, times and voltages that the coarser step leaves unchanged.
 
@@ -59,10 +59,11 @@ default Sparse 1.3 solver, which read the same figures and took 240 s against KL
 
 The gear steps of 5 ps that the benches used before read the frequency 0.17 % below a run at
 2.5 ps, so they were not converged. Trapezoidal steps of 5 ps read within 0.045 % of 2.5 ps at
-2.72 GHz, and the difference scales with the square of the frequency, so it stays within 0.05 %
-up to 2.86 GHz, above the highest frequency that cover reads. Trapezoidal steps of 10 ps read the
-frequency 0.18 % low but the lead within 0.001 deg of 2.5 ps, so the benches at 10 ps print no
-frequency.
+2.72 GHz, and the difference grows with the square of the frequency. At the highest frequency that
+cover reads (BAND 0 at 1.0 V at slow) 5 ps read 2.85999 GHz against 2.86144 GHz at 2.5 ps,
+0.051 % apart, so cover steps at 4 ps, which scales the difference to about 0.033 %. pushing reads
+below 2.5 GHz, where 5 ps stays within 0.04 %. Trapezoidal steps of 10 ps read the frequency
+0.18 % low but the lead within 0.001 deg of 2.5 ps, so the benches at 10 ps print no frequency.
 
 The I/Q error of mismatch samples was compared at the corners where it is largest, with the same
 seeds (iq testbench, 65 ns):
