@@ -61,8 +61,8 @@ The gear steps of 5 ps that the benches used before read the frequency 0.17 % be
 2.5 ps, so they were not converged. Trapezoidal steps of 5 ps read within 0.045 % of 2.5 ps at
 2.72 GHz, and the difference grows with the square of the frequency. At the highest frequency that
 cover reads (BAND 0 at 1.0 V at slow) 5 ps read 2.85999 GHz against 2.86144 GHz at 2.5 ps,
-0.051 % apart, so cover steps at 4 ps, which scales the difference to about 0.033 %. pushing reads
-below 2.5 GHz, where 5 ps stays within 0.04 %. Trapezoidal steps of 10 ps read the frequency
+0.051 % apart, so cover steps at 4 ps, where the square law gives about 0.033 % (not run). pushing reads
+below 2.5 GHz, where the same law gives under 0.04 % at 5 ps. Trapezoidal steps of 10 ps read the frequency
 0.18 % low but the lead within 0.001 deg of 2.5 ps, so the benches at 10 ps print no frequency.
 
 The I/Q error of mismatch samples was compared at the corners where it is largest, with the same
