@@ -13,7 +13,7 @@ rdiode vmir vbp 100
 isink vmir 0 {16*50u*iref_scale}
 cbp vbp 0 2p
 
-* icur 2, the code of the middle bands
+* icur 2, the code of the bands near 2.45 GHz
 vc0 c0s 0 0
 vc1 c1s 0 {vdd}
 vc2 c2s 0 0

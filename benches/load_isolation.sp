@@ -4,7 +4,7 @@ qvco load isolation: macro supply power at BAND 8 with the latch tails at 300 uA
 .include benches/loads/div2_load.spice
 .option method=trap reltol=1e-4
 
-.param band0=0 band1=0 band2=0 band3=1 var0=0 var1=0 var2=1 icur0=0 icur1=1 icur2=0
+.param band0=0 band1=0 band2=0 band3=1 var0=0 var1=0 var2=1 icur0=1 icur1=1 icur2=0
 .param vtune_v=0.6 en_start=1 ten=0
 .include benches/fixture.spice
 

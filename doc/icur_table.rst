@@ -8,7 +8,8 @@ inductor's series resistance is fixed, so the lower bands (higher BAND codes) ne
 the same amplitude.
 
 The code of a band is the lowest one that meets all three conditions below on transistors at the
-slow corner (ss, 1.08 V, 0 C), with a noise start from EN at VAR 4 and 0.6 V tune.
+slow corner (ss, 1.08 V, 0 C), with qvco_core extracted from its layout and the other blocks as
+schematics, with a noise start from EN at VAR 4 and 0.6 V tune.
 
 .. list-table::
    :header-rows: 1
@@ -32,22 +33,24 @@ Search
 The search is the command bench icur of benches/icur.toml, outside CI. It runs BAND 0 to 7 and
 BAND 8 to 15 as two chains side by side. The first band of a chain is searched both ways from a
 starting code, and every later band starts at its lower neighbour's code and only moves up. Each
-trial is one 36 ns transient, and the final amplitude is taken over its last 4 ns. The table file
+trial is one 36 ns transient with trapezoidal steps of 10 ps, and the final amplitude is taken over its last 4 ns. The table file
 benches/icur_table.csv is generated from the run's values.csv by benches/icur_table.py and must not
 be edited by hand. Both steps are run by::
 
     make icur ICUR_OUT=build/signoff/bk-icur
 
 which runs ``signoff sim benches/icur.toml icur --corner slow -j 2 --out build/signoff/bk-icur`` and
-then ``python3 benches/icur_table.py build/signoff/bk-icur/spec/values.csv``. The run took 23
-trials and about 32 minutes on two cores.
+then ``python3 benches/icur_table.py build/signoff/bk-icur/spec/values.csv``.
 
 Table
 -----
 
-The values below are from that run (schematic, slow corner). Every trial that failed, failed on the
-tank amplitude alone: BAND 0 at ICUR 0 (0.499 V), BAND 5 at ICUR 1 (0.482 V), BAND 8 at ICUR 1
-(0.423 V), BAND 9 at ICUR 2 (0.487 V) and BAND 13 at ICUR 3 (0.491 V).
+The values below are from ``make icur`` on a clone of commit 3588902, the core as drawn with its
+dummy and bank repairs (extracted, slow corner). The search ran 21 trials in 1929 s on two cores
+(3286 s of ngspice CPU). Every trial that failed, failed on the tank amplitude alone: BAND 0 at
+ICUR 0 (0.485 V), BAND 4 at ICUR 1 (0.492 V), BAND 8 at ICUR 2 (0.498 V) and BAND 13 at ICUR 3
+(0.487 V). Against the earlier table from the schematic core, BAND 4 moves from ICUR 1 to 2 and
+BAND 8 from 2 to 3, the two bands whose margin on the schematic core was smallest.
 
 .. list-table::
    :header-rows: 1
@@ -59,84 +62,84 @@ tank amplitude alone: BAND 0 at ICUR 0 (0.499 V), BAND 5 at ICUR 1 (0.482 V), BA
      - Start-up (ns)
    * - 0
      - 1
-     - 0.778
-     - 0.575
-     - 12.1
+     - 0.779
+     - 0.567
+     - 12.8
    * - 1
      - 1
-     - 0.774
-     - 0.557
+     - 0.775
+     - 0.549
      - 13.6
    * - 2
      - 1
      - 0.770
-     - 0.538
-     - 14.5
+     - 0.530
+     - 14.7
    * - 3
      - 1
-     - 0.765
-     - 0.521
-     - 15.9
+     - 0.764
+     - 0.512
+     - 16.3
    * - 4
-     - 1
-     - 0.759
-     - 0.502
-     - 17.9
+     - 2
+     - 0.785
+     - 0.564
+     - 15.8
    * - 5
      - 2
-     - 0.780
-     - 0.553
-     - 16.9
+     - 0.781
+     - 0.548
+     - 17.3
    * - 6
      - 2
-     - 0.776
-     - 0.538
-     - 17.1
+     - 0.777
+     - 0.532
+     - 19.0
    * - 7
      - 2
-     - 0.771
-     - 0.521
-     - 17.9
+     - 0.772
+     - 0.515
+     - 17.8
    * - 8
-     - 2
-     - 0.766
-     - 0.504
-     - 18.8
+     - 3
+     - 0.790
+     - 0.561
+     - 15.2
    * - 9
      - 3
-     - 0.784
-     - 0.550
-     - 16.9
+     - 0.786
+     - 0.547
+     - 15.6
    * - 10
      - 3
-     - 0.780
-     - 0.536
-     - 17.1
+     - 0.782
+     - 0.532
+     - 16.1
    * - 11
      - 3
-     - 0.776
-     - 0.521
-     - 17.8
+     - 0.778
+     - 0.517
+     - 17.0
    * - 12
      - 3
-     - 0.771
-     - 0.506
-     - 18.4
+     - 0.773
+     - 0.502
+     - 17.9
    * - 13
      - 4
-     - 0.788
-     - 0.549
-     - 19.8
+     - 0.790
+     - 0.546
+     - 16.8
    * - 14
      - 4
-     - 0.784
-     - 0.537
-     - 20.8
+     - 0.786
+     - 0.532
+     - 18.0
    * - 15
      - 4
-     - 0.781
-     - 0.526
-     - 22.2
+     - 0.782
+     - 0.518
+     - 19.5
 
 Every testbench that runs the macro takes its ICUR code from this table for the band it runs.
 The table must be made again whenever the core, the bank or the bias changes.
