@@ -61,6 +61,16 @@ def render(rows, run):
     return "\n".join(out)
 
 
+def replace_block(path, begin, end, block):
+    """Put block in place of the lines from begin to end in the file at path."""
+    readme = Path(path)
+    text = readme.read_text()
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        raise ValueError(f"{readme}: no block from {begin!r}")
+    readme.write_text(pattern.sub(lambda match: block, text))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", help="spec/table.md of the run")
@@ -68,13 +78,7 @@ def main(argv=None):
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args(argv)
     try:
-        block = render(read_table(arguments.table), arguments.run)
-        readme = Path(arguments.readme)
-        text = readme.read_text()
-        pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-        if not pattern.search(text):
-            raise ValueError(f"{readme}: no results block")
-        readme.write_text(pattern.sub(lambda match: block, text))
+        replace_block(arguments.readme, BEGIN, END, render(read_table(arguments.table), arguments.run))
     except (OSError, ValueError) as error:
         print(f"readme_table: error: {error}", file=sys.stderr)
         return 1
