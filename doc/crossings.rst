@@ -121,3 +121,65 @@ Misses
   (0.147 V); bank_headroom is listed for both.
 * At fast_low the divider latch load does not divide a 0.5 Vpp clock (ratio 0.88 at 2.15 GHz and
   1.18 at 2.80 GHz), as at fast; it is listed as divider_05vpp.
+
+Extracted core
+--------------
+
+``make crossings`` was run once more on a fresh clone of commit 02398f6, with qvco_core extracted
+from its layout (the dummy and bank repairs), the ICUR table of the extracted core and trapezoidal
+steps. It took 1293 s on 8 cores beside other runs. The whole-macro and core figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_bcs
+     - fast_low
+     - fast_wcs
+     - Row's limit
+   * - I-to-Q lead after a wrong-mode start, worst band (deg)
+     - 90.056
+     - 90.041
+     - 89.947
+     - 80 to 100
+   * - Lead drift between the windows (deg)
+     - 0.014
+     - 0.004
+     - 0.015
+     - at most 0.05
+   * - I/Q error at BAND 0 with no mismatch, worse edge (deg)
+     - 0.039
+     - 0.036
+     - 0.053
+     - at most 1
+   * - n-well current of the pairs against the core current, BAND 8 (%)
+     - 0.0002
+     - 0.020
+     - 0.023
+     - at most 1
+   * - Power at BAND 8 (mW)
+     - 4.57
+     - 6.08
+     - 8.23
+     - at most 10 (typical)
+   * - Start-up, BAND 15 and BAND 0 (ns)
+     - 14.3, 12.2
+     - 13.3, 10.4
+     - 11.0, 8.7
+     - at most 30
+   * - VBP settling after EN (ns)
+     - 2.27
+     - 2.09
+     - 2.32
+     - at most 8
+   * - Bank source-drain voltage at the balanced point, schematic core (V)
+     - 0.135
+     - 0.343
+     - 0.554
+     - at least 0.15 (slow)
+
+Every row was met at every crossing but bank_headroom at slow_bcs (0.135 V, at BAND 8's new
+ICUR 3), which is listed. The divider, inductor, varactor bank, band bank, buffer and device
+testbenches ran as well. The bias testbench stopped on its IREF step measure in this run, the
+failure that its note in doc/failures describes, so it gave no figures here. The crossing with IREF
+10 % high at slow is not yet run and is listed.
