@@ -180,6 +180,6 @@ steps. It took 1293 s on 8 cores beside other runs. The whole-macro and core fig
 
 Every row was met at every crossing but bank_headroom at slow_bcs (0.135 V, at BAND 8's new
 ICUR 3), which is listed. The divider, inductor, varactor bank, band bank, buffer and device
-testbenches ran as well. The bias testbench stopped on its IREF step measure in this run, the
-failure that its note in doc/failures describes, so it gave no figures here. The crossing with IREF
+testbenches ran as well. The bias testbench stopped on its IREF step measure in this run, as the
+failure note on the bias bench's IREF step describes, so it gave no figures here. The crossing with IREF
 10 % high at slow is not yet run and is listed.

@@ -527,3 +527,87 @@ Readings of the topology changes
        the correlation. It read -115.98 dBc/Hz at slow, 105 C before and after the change, as
        expected for two equal generators whose noise is averaged either way.
      - pnoise at slow, 105 C (phase_noise).
+
+Findings on the drawn core and the repaired macro
+-------------------------------------------------
+
+A review read the drawn core and the macro after the core was drawn, with short runs on a copy,
+and found E1 to E6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The eight PMOS pair dummies had drain, gate and source on vdd inside the pair's n-well,
+       which sits at the tank common mode, so their p+ was forward biased by 0.64 to 1.0 V. LVS
+       drops shorted dummies and could not see it.
+     - high
+     - Each pair dummy now has its drain, gate and source on its own well's common-mode net, and
+       the vdd track that fed only them is gone. The NMOS dummies stay on vss in the substrate and
+       the bank-array dummies on vdd in the vdd well. No device of the extracted netlist has its
+       drain, gate and source on one net and its bulk on another.
+     - Row pair_well_current (osc, every corner): the n-well current of each pair, from the drop
+       across its common-mode resistors against the tank mid-point, against the core current,
+       at most 1 %. On the layout before the fix it failed at fast with 45.6 uA a core against
+       1.32 mA, 3.45 % (``signoff sim signoff/qvco.toml osc --corner fast``, layout of commit
+       46fa92d with the osc testbench of commit e4d8dab, extracted core). In the CI run of commit
+       6a02938 it reads 0.023 % at most (fast).
+   * - E2
+     - The I bank units sat left of the mirror and the Q units right (centroids about 44 um
+       apart), and vdd entered the Metal5 strap at one end. A 1 mV supply step on one bank moves
+       the I/Q lead by about 0.93 deg at tt.
+     - high
+     - The I and Q units are interleaved about the mirror unit, each bank the other's mirror
+       image: the centroids coincide at ICUR 1 and lie at most 6.3 um apart at the other codes.
+       vdd is fed at both ends of the strap. A Metal4 plate balances the two top nodes' load at
+       the drain crossing (the failure note on the bank drain crossing).
+     - The layout document computes the supply each bank sees from the drawn strap, taps and rail
+       (benches/bank_supply_drop.py, tested): no difference with both ends fed, at most 50 uV
+       with one end, against 0.56 to 1.03 mV before. The sensitivity is 0.93 deg a millivolt
+       (benches/bank_supply_step.py on a schematic iq run at tt), so the strap adds no I/Q error
+       with both ends fed and at most 0.05 deg with one.
+   * - E3
+     - The phase-noise estimate injects only at the tank nodes, where the banks' noise splits
+       equally, so the banks' noise near 2f0, which the switching pairs mix down to the carrier's
+       sidebands, has no path in it.
+     - low (measured)
+     - None needed in the circuit. The path was estimated once: -131.1 dBc/Hz at slow, 105 C,
+       24.6 dB under the total estimate, adding 0.015 dB to it.
+     - benches/tail_isf.py through benches/tail_isf.toml, outside CI, on the extracted core of
+       commit 46fa92d (before the repairs of E1 and E2), recorded in the bank noise document
+       with its ISF coefficients and densities.
+   * - E4
+     - The ICUR table came from the schematic core, where BAND 4, 8 and 12 had only 2 to 6 mV
+       over the 0.5 V tank amplitude budget, and the drawn core adds 79 fF a tank.
+     - medium
+     - The table was made again on the extracted core at slow: BAND 4 moves from ICUR 1 to 2 and
+       BAND 8 from ICUR 2 to 3, and the BAND 8 testbenches (osc, pushing, load_isolation,
+       core_op) follow it. BAND 12 keeps ICUR 3 at 0.502 V.
+     - make icur on a clone of commit 3588902, outside CI, recorded in the ICUR table document
+       with every band's swing, tank peak and start-up.
+   * - E5
+     - CI took 6192 s of its 120 minutes on 8 cores (about 760 CPU minutes), and a later machine
+       may have 2 cores.
+     - high
+     - The whole-macro testbenches integrate with trapezoidal steps, 10 ps where no frequency is
+       read and 4 or 5 ps where one is, and the phase-noise bench at 8 ps (the time step
+       document); start-up's noise seed holds 20 ps at the same density; iq_nominal, which ran
+       osc's BAND 0 circuit again, is read from osc; .ci/run times every ngspice run. The aim is
+       still missed: the 60 iq samples of 65 ns take 153 CPU minutes, and shorter presets,
+       coarser steps and a weaker start were tried and recorded in the time step document.
+     - The CI run of commit 6a02938: 2917 s (ci_seconds) and 20216 s of ngspice CPU
+       (ci_cpu_seconds) against 6192 s and about 760 CPU minutes before, every row and corner and
+       the 60 samples kept. Listed as ci_time.
+   * - E6
+     - IREF 10 % high never meets the slow corner: at ss, 1.08 V, 0 C with 55 uA the bank's
+       source-drain voltage read 0.130 V and the bank current 17 % off the mirror's ratio on the
+       schematic core.
+     - medium
+     - Not repaired here. The crossing case belongs with the crossings on the extracted core.
+     - Listed in the pending list (crossing_iref_high) until make crossings runs it.

@@ -94,7 +94,15 @@ from 4 to 26 ns with 52 ns read 2.019 deg with 0.041 deg between its windows, an
 with 56 ns read 2.012 deg with 0.037 deg between its windows, against 2.020 deg and 0.005 deg for
 the preset from 10 to 35 ns with 65 ns. The shorter runs leave the early window too close to the
 preset's release for the 0.05 deg window rule, so the frequency testbenches keep the preset from
-10 to 35 ns.
+10 to 35 ns. The lead of the fundamentals at slow, seed 16, approaches its final value with a time
+constant near 7.5 ns from about 18 ns on, which is the quadrature lock itself, so the settling
+time is set by the core and not by the preset.
+
+Two more attempts at a cheaper iq run, at slow, seed 16, with 65 ns runs: trapezoidal steps of
+12.5 ps read 2.031 deg in 129 s and 15 ps read 2.031 deg in 127 s, against 2.020 deg in 147 s at
+10 ps, so they save little for a 0.011 deg shift. A start drive of 0.5 mA instead of 2 mA read
+1.999 deg, with the fundamentals still moving 0.0015 deg every 2 ns at 60 ns and 0.018 deg between
+the windows, so it settles no sooner.
 
 These runs were made outside CI on copies of `signoff sim` run folders, with the method, step and
 seed edited in the copy, before the core's dummy and bank repairs; they compare integration
