@@ -209,8 +209,9 @@ kit MIM capacitors), starts it in the wrong mode and prints the I-to-Q lead afte
 iq_systematic row of ``signoff/qvco.toml`` reads the I/Q error of the whole macro at BAND 0 with no
 mismatch at every corner, so the layout's own asymmetry is seen apart from the 20-sample row.
 
-``signoff run signoff/qvco_core.toml -j 3`` on the layout described here gave SIGNOFF PASS. All
-figures below are from that run, on the extracted layout.
+``signoff run signoff/qvco_core.toml -j 3`` on the layout described here (the tree of commit
+216c79d) gave SIGNOFF PASS. All figures below are from that run, on the extracted layout. The CI
+run of commit 6a02938 gave SIGNOFF PASS with the same figures.
 
 =====================================  ==========================  ======================
 Item                                   Result                      Limit
