@@ -89,7 +89,7 @@ met, and the bank's source-drain voltage at the balanced point reads 0.134 V at 
 
 ## Use
 
-Each command below works on a fresh clone. The times are from the runs named in the last column,
+Each command below runs on a fresh clone. The times are from the runs named in the last column,
 on 8 cores.
 
 | Command | What it does | Time | Run |
