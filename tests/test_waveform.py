@@ -539,6 +539,9 @@ def test_cli_osc_keep_void(tmp_path):
     values = figures(completed.stdout)
     assert abs(values["iq_lead_deg"]) > 175.0
     assert values["lead_drift_deg"] > 1.0
+    assert "kept for its figures" in completed.stderr and "void run" not in completed.stderr
+    refused = run_cli("osc", tmp_path / "drift.txt")
+    assert refused.returncode != 0 and "void run" in refused.stderr
 
 
 def test_cli_worst_over_bands(tmp_path):

@@ -363,9 +363,10 @@ def osc_figures(result):
     }
 
 
-def void_message(path, result):
+def void_message(path, result, kept=False):
     early, late = result.windows
-    return (f"{path}: void run, lead angle at rising and falling edges "
+    state = "unsettled run kept for its figures" if kept else "void run"
+    return (f"{path}: {state}, lead angle at rising and falling edges "
             f"{early.lead_rise_deg:.4f} and {early.lead_fall_deg:.4f} deg in the window from "
             f"{early.start * 1e9:.3f} ns and {late.lead_rise_deg:.4f} and "
             f"{late.lead_fall_deg:.4f} deg in the window from {late.start * 1e9:.3f} ns "
@@ -407,7 +408,7 @@ def main(argv=None):
         if arguments.command == "osc":
             result = measure_osc_file(arguments.file, arguments.cycles, arguments.gap)
             if result.void:
-                print(void_message(arguments.file, result), file=sys.stderr)
+                print(void_message(arguments.file, result, arguments.keep_void), file=sys.stderr)
                 if not arguments.keep_void:
                     return 2
             print_figures(select_figures(osc_figures(result), arguments.rename, arguments.only), arguments.prefix)
@@ -417,7 +418,7 @@ def main(argv=None):
             for path in arguments.files:
                 result = measure_osc_file(path, arguments.cycles, arguments.gap)
                 if result.void:
-                    print(void_message(path, result), file=sys.stderr)
+                    print(void_message(path, result, arguments.keep_void), file=sys.stderr)
                     if not arguments.keep_void:
                         return 2
                 results.append(result)
