@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := char ind capbank varbank bias cmlbuf divider
 CROSSINGS := slow_bcs,fast_low,fast_wcs
 
-.PHONY: sim test pytest signoff layout picture blocks icur crossings
+.PHONY: sim test pytest signoff layout picture blocks icur crossings model-records plots
 
 sim: layout
 	signoff sim signoff/qvco.toml osc cover --corner tt
@@ -55,3 +55,15 @@ ICUR_OUT ?= build/signoff/icur
 icur: layout
 	signoff sim benches/icur.toml icur --corner slow -j 2 --out $(ICUR_OUT)
 	$(PYTHON) benches/icur_table.py $(ICUR_OUT)/spec/values.csv
+
+# outside CI: every band and VAR code against VTUNE on the model at each corner, from a run of
+# the model bench; the records are committed with the run that made them
+MODEL_OUT ?= build/signoff/model
+model-records: layout
+	signoff sim signoff/qvco.toml model --corner tt,slow,fast -j 3 --out $(MODEL_OUT)
+	$(PYTHON) tools/model_records.py $(MODEL_OUT)/spec/model --out doc/model_records.csv
+
+# outside CI: the datasheet's plots from a whole sign-off run's folders
+RUN ?= build/signoff
+plots:
+	$(PYTHON) tools/plots.py $(RUN) --out doc/plots
