@@ -3,9 +3,9 @@ ICUR table
 
 The fuse block holds one ICUR code for each of the 16 bands. The code adds bank units to the fixed
 M0 of each core's current bank (five units, then one, two and four units for ICUR bits 0, 1 and 2,
-0.15 mA a unit at typical). The tank's parallel resistance falls with frequency, because the
-inductor's series resistance is fixed, so the lower bands (higher BAND codes) need more current for
-the same amplitude.
+0.15 mA a unit at typical). The tank's parallel resistance goes as the square of the frequency,
+because the inductor's series resistance is fixed, so the lower bands (higher BAND codes) need more
+current for the same amplitude.
 
 The code of a band is the lowest one that meets all three conditions below on transistors at the
 slow corner (ss, 1.08 V, 0 C), with qvco_core extracted from its layout and the other blocks as
