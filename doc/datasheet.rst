@@ -166,8 +166,8 @@ BAND 15 to 0, Design review, section Readings of the topology changes, case C2.2
 Results
 -------
 
-The figures below are from the CI run of commit 6a02938 on a clean clone (``signoff run
-signoff/qvco.toml`` on 8 cores), written CI 6a02938 in the table. The whole-macro rows simulate
+The figures below are from the CI runs of commits 6a02938 and 93800d5 on clean clones (``signoff
+run signoff/qvco.toml`` on 8 cores), written CI 6a02938 and CI 93800d5 in the table. The whole-macro rows simulate
 qvco_core extracted from its layout (capacitance only) with the other blocks as schematics and
 estimated wire loads between them, marked extracted core. The gate_dc_path row simulates the
 varactor bank alone as a schematic. Each figure is the worst over the corners the row names.
@@ -291,39 +291,40 @@ varactor bank alone as a schematic. Each figure is the worst over the corners th
      - CI 6a02938
    * - kvco, after trim with frozen codes
      - 200 to 400 MHz/V
-     - \-
-     - tt, slow, fast
+     - 257.7 to 357.1 MHz/V
+     - slow
      - model
-     - model bench CI run
+     - CI 93800d5
    * - model_agreement, model against transistor frequency
      - at most 1.5 %
-     - \-
-     - tt, slow, fast
+     - 0.72 %
+     - fast
      - model and extracted core
-     - model bench CI run
+     - CI 93800d5
    * - kvco_agreement, model against transistor KVCO
      - at most 5 %
-     - \-
-     - tt, slow, fast
+     - 5.88 % (missed)
+     - fast
      - model and extracted core
-     - model bench CI run
+     - CI 93800d5
    * - link_frequency, least margin of a link frequency within VTUNE 0.2 to 1.0 V
      - at least 0 MHz
-     - \-
-     - tt, slow, fast
+     - 48.7 MHz
+     - tt
      - model
-     - model bench CI run
+     - CI 93800d5
 
-The kvco, model_agreement, kvco_agreement and link_frequency rows have no figure yet, because the
-model bench was not part of the CI run of commit 6a02938, and their figures will come from the
-model bench's first CI run. The same run met the sign-off's bench checks as well, which are the
-latch load's division ratio at 2.15 and 2.80 GHz, the lumped inductor's Q, the drift of the I-to-Q
-lead after a wrong-mode start and the n-well current of the PMOS pairs.
+The kvco, model_agreement, kvco_agreement and link_frequency rows come from the model bench in the
+CI run of commit 93800d5 (written CI 93800d5), and every other row of that run read the same figures
+as the CI run of commit 6a02938, whose circuits and benches it shares. The same runs met the
+sign-off's bench checks as well, which are the latch load's division ratio at 2.15 and 2.80 GHz,
+the lumped inductor's Q, the drift of the I-to-Q lead after a wrong-mode start and the n-well
+current of the PMOS pairs.
 
 Missed and pending
 ~~~~~~~~~~~~~~~~~~
 
-The CI run of commit 6a02938 ended SIGNOFF OPEN, with every failing item on the pending list. The
+The CI run of commit 93800d5 ended SIGNOFF OPEN, with every failing item on the pending list. The
 items that concern a user of the macro are these.
 
 * supply_pushing is missed at slow, as described under Supply pushing below.
@@ -336,8 +337,9 @@ items that concern a user of the macro are these.
 * The crossing ss, 1.08 V, 0 C with IREF 10 % high has not been run on the extracted core.
 * The extraction loses about 1.3 fF of body capacitance on each of the core's eight resistors,
   under 3 % of a coupling gate's capacitance (Layout of qvco_core, section Extraction limits).
-* kvco and model_agreement stand on the pending list for the CI run of commit 6a02938, which held
-  no model bench. The model and its trim testbenches are described in Model and in Trim.
+* kvco_agreement is missed at fast: the model's KVCO over 0.3 to 0.9 V reads up to 5.88 % above
+  the transistors' (BAND 8), against 5 %, while the model's frequency is within 0.72 % of the
+  transistors' at every point. The trimmed codes keep the model's KVCO within 258 to 357 MHz/V.
 
 Phase noise
 -----------
@@ -443,38 +445,36 @@ procedure.
 Plots
 -----
 
-The plots are made by ``python3 tools/plots.py RUN --out doc/plots`` from the folder of one
-recorded sign-off run, and the list of sources that the script writes beside them names that run's
-folder and files.
+The plots are made by ``python3 tools/plots.py RUN --out doc/plots`` (``make plots RUN=...``) from
+the folder of one recorded sign-off run. Every plot below was made from the folders of the CI run of
+commit 93800d5, and the list of sources that the script writes beside them names that run's folder
+and files.
 
 .. figure:: plots/freq_vtune.png
 
    Frequency against VTUNE at tt for every band at its trimmed VAR code, from the model (lines)
    and from transistor runs at BAND 0, 8 and 15 (markers, extracted core). Made from a run of the
-   model bench at tt (``signoff sim signoff/qvco.toml model --corner tt``), not from CI.
+   model bench at tt.
 
 .. figure:: plots/kvco_bands.png
 
    KVCO of every band after trim at tt, slow and fast, with the frozen codes at 0 and 105 C by
-   1.08 and 1.32 V, from the model, with the 200 and 400 MHz/V window. This plot needs the model
-   bench at all three corners and is made from the model bench's CI run, like the kvco row.
+   1.08 and 1.32 V, from the model, with the 200 and 400 MHz/V window (model bench at each
+   corner).
 
 .. figure:: plots/phase_noise.png
 
    Phase noise at slow, 105 C, with its ISF and FM terms on the extracted core. The estimate
    exists at 1 MHz only, so each term and the total are drawn at -20 dB/decade through their
-   1 MHz values, which assumes white densities and leaves out flicker noise. Made from
-   ``signoff sim signoff/qvco.toml pnoise --corner slow --at temp=105`` on commit 1e46b56, not
-   from CI.
+   1 MHz values, which assumes white densities and leaves out flicker noise (pnoise
+   testbench).
 
 .. figure:: plots/iq_samples.png
 
    I/Q error of every mismatch sample, the worse of the rising and falling edges, on the extracted
-   core, with the 3 deg limit and the 1 deg stretch. Made from a run of the iq testbench at slow
-   with two samples (``signoff sim``), not from CI.
+   core, with the 3 deg limit and the 1 deg stretch, 20 samples at each corner (iq testbench).
 
 .. figure:: plots/startup_slow.png
 
    Start-up from tank noise at slow on the extracted core, the differential I output of BAND 15
-   and BAND 0 with the 90 % point that the startup row reads. Made from
-   ``signoff sim signoff/qvco.toml startup --corner slow`` on commit 1e46b56, not from CI.
+   and BAND 0 with the 90 % point that the startup row reads (startup testbench).
