@@ -181,6 +181,45 @@ The bench prints f_err_pct, the model's distance from the transistors at each of
 transistors' at each band (row kvco_agreement, at most 5 %). At a corner it takes about 1300 to
 1600 s of ngspice CPU, three runs at a time, of which the fit is about 400 to 500 s.
 
+Model records
+-------------
+
+The frequency of every band and VAR code against VTUNE at each corner would take hundreds of
+whole-macro runs, so it is recorded from the model. ``make model-records`` runs the model bench at
+tt, slow and fast and then ``tools/model_records.py``, which reads each corner's fitted parameters
+and writes the model's frequency for BAND 0 to 15, VAR 0 to 7 and VTUNE 0 to 1.2 V in 0.1 V steps,
+with the ICUR table's code, at the corner's own supply and temperature, to ``doc/model_records.csv``.
+The committed file was written by the same script from the model bench folders of the CI run of
+commit 93800d5.
+
+At VAR 4, the code of the coverage rows, the records give the following ends of the tuning range.
+The cover testbench's transistor runs of the same CI run are beside them; they were not used by the
+fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - BAND 15 at 0.2 V, model (GHz)
+     - cover, transistors (GHz)
+     - BAND 0 at 1.0 V, model (GHz)
+     - cover, transistors (GHz)
+   * - tt
+     - 2.0261
+     - 2.0248
+     - 2.8120
+     - 2.8094
+   * - slow
+     - 2.0056
+     - 2.0065
+     - 2.8592
+     - 2.8594
+   * - fast
+     - 2.0424
+     - 2.0380
+     - 2.7589
+     - 2.7527
+
 Parameter file
 --------------
 

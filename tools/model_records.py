@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "qvco_model.sv", ROOT / "model" / "points_tb.sv"]
-VTUNES = [round(0.05 * index, 2) for index in range(25)]
+VTUNES = [round(0.1 * index, 1) for index in range(13)]
 
 
 class RecordError(Exception):
