@@ -106,6 +106,8 @@ on 8 cores.
 | `make blocks` | runs the block benches (device characterisation, inductor, banks, bias, buffer, divider, core operating point) at tt, slow and fast | 305 s | fresh clone of commit 6a02938, beside `make crossings`; exits with an error while bank_headroom, a listed row, is missed |
 | `make crossings` | runs the block benches, osc and startup at the three crossing corners, outside CI; results in the crossings document in `doc/` | 1293 s | fresh clone of commit 02398f6, beside `make sim` and `make blocks`; exits with an error while bank_headroom, a listed row, is missed |
 | `make icur` | searches the lowest ICUR code of every band at slow on the extracted core and writes `benches/icur_table.csv`, outside CI; results in the ICUR table document in `doc/` | 1929 s | fresh clone of commit 3588902, on two cores beside other runs |
+| `make model-records` | runs the model bench at tt, slow and fast, then writes the model's frequency for every band and VAR code against VTUNE to `doc/model_records.csv`, outside CI | 600 s | fresh clone of commit 93800d5: the model bench took 599 s and its make stopped there while kvco_agreement, a listed row, is missed; the target now goes on to the records, which took 0.6 s on that folder and matched the committed file |
+| `make plots RUN=DIR` | draws the datasheet's plots from the folders of a whole sign-off run into `doc/plots/`, outside CI | 1.5 s | the folders of the CI run of commit 93800d5 |
 
 The sign-off needs the `signoff` command (installed on the project's machines, with ngspice and the
 IHP SG13G2 kit under `$PDK_ROOT`) and Icarus Verilog 13 or later (`iverilog`), in which the model
