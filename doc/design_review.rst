@@ -65,8 +65,11 @@ Findings of the first review
    * - R6
      - The model ignores the quadrature frequency offset.
      - high
-     - Belongs to the real-number model, which is not built yet.
-     - Listed with the model (kvco, model_agreement).
+     - The model's frequency is offset / (2 pi sqrt(L C)), with the offset and the core's
+       large-signal capacitance fitted together from a core bench at two tank capacitances at
+       each corner and condition (Model parameter fit, section Testbenches).
+     - The model bench's whole-macro runs at BAND 0, 8 and 15 and VTUNE 0.2, 0.3, 0.9 and 1.0 V
+       (model_agreement): 0.72 % at most in the CI run of commit 93800d5.
    * - R7
      - VBP settles too slowly after EN, and DIBL between a diode and the low-headroom bank
        costs 25 to 35% of the current.
@@ -152,14 +155,18 @@ Cases of the second review
      - The trim sequence must also pick, for each link frequency, the BAND that reaches it
        nearest 0.6 V, and store it in the fuses; the model must show the frequency reached at
        every corner.
-     - Listed with the trim sequence, which is not built yet.
+     - The trim sequence picks the band of each link frequency (Trim, section Choice of BAND), and
+       the model bench's reading shows every link frequency reached within 0.2 to 1.0 V over the
+       four extremes with the frozen codes (link_frequency): at least 48.7 MHz of margin in the CI
+       run of commit 93800d5.
    * - Q3
      - KVCO is trimmed at each corner's own temperature and supply, but a die is fused once
        and then used over the whole range.
      - high
      - The trim sequence must choose the VAR codes at the production-test condition, freeze
        them, and report the worst KVCO over the temperature and supply extremes.
-     - Listed with the model and the trim sequence.
+     - The codes are chosen at 1.2 V, 27 C and frozen, and kvco is read over 0 and 105 C by 1.08
+       and 1.32 V with them: 257.7 to 357.1 MHz/V in the CI run of commit 93800d5.
    * - Q4
      - I/Q error judged at BAND 8 only, although a fixed mismatch gives a larger error where the
        tank capacitance is least.
@@ -329,19 +336,26 @@ Findings on the plan for layout and model
    * - P3
      - A kvco row judged by the trim sequence's own counter cannot catch a counting slip.
      - high
-     - Belongs to the real-number model and trim sequence, which are not built yet.
-     - Listed with the model in the pending list.
+     - kvco is read from the model's own frequency with the frozen codes by model/kvco_tb.sv,
+       which shares no code with the sequence's counting, and the counter has known-answer tests.
+     - The planted fault trim_wrong_step (KVCO over 0.9 V instead of 0.6 V) fails kvco (411 to
+       486 MHz/V at tt in a patched copy; caught in the CI run of commit 93800d5), and the
+       counter's known-answer bench rejects a factor of 2/3, of 2 and a swapped pair in pytest.
    * - P4
      - Agreement at 0.2 and 1.0 V alone lets the model's KVCO differ by about 100 MHz/V, and a
        slip inside a fitted block moves model and transistors together.
      - high
-     - Belongs to the model, which is not built yet.
-     - Listed with the model and its planted fault in the pending list.
+     - The transistor runs include the trim's points 0.3 and 0.9 V, an own row holds the model's
+       KVCO to the transistors' within 5 %, and a planted circuit fault moves the model.
+     - kvco_agreement is missed at fast (5.88 %, pending). The planted fault var2_stuck_park
+       fails model_agreement (4.27 % at tt in a patched copy; caught in the CI run of commit
+       93800d5).
    * - P5
      - The model has no temperature input, so frozen codes cannot be judged over 0 to 105 C.
      - medium
-     - Belongs to the model, which is not built yet.
-     - Listed with the model in the pending list.
+     - The model has a temperature input, and each corner is fitted at 0 and 105 C by 1.08 and
+       1.32 V and at the test condition (Model, section Parameter file).
+     - kvco over the four extremes with frozen codes, in the CI run of commit 93800d5.
 
 The readings of the six changes were: C1, the varactor gate bias taken from IREF (D4), read in a
 form with a flipped voltage follower; C2, the band switches parked at a mid level (D5); C3, one
@@ -603,7 +617,10 @@ and found E1 to E6.
        coarser steps and a weaker start were tried and recorded in the time step document.
      - The CI run of commit 6a02938: 2917 s (ci_seconds) and 20216 s of ngspice CPU
        (ci_cpu_seconds) against 6192 s and about 760 CPU minutes before, every row and corner and
-       the 60 samples kept. Listed as ci_time.
+       the 60 samples kept. The CI run of commit 93800d5, which adds the model bench and its two
+       planted faults, took 4960 s and 35784 s of ngspice CPU. A profile of one iq sample put 88 %
+       of its time in evaluating the 1189 device instances, at about four Newton iterations a
+       step. Listed as ci_time.
    * - E6
      - IREF 10 % high never meets the slow corner: at ss, 1.08 V, 0 C with 55 uA the bank's
        source-drain voltage read 0.130 V and the bank current 17 % off the mirror's ratio on the
