@@ -15,12 +15,12 @@ ROOT = Path.cwd().resolve()
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 import model_fit  # noqa: E402
+import model_records  # noqa: E402
 import model_points  # noqa: E402
 
 MODEL = ROOT / "model" / "qvco_model.sv"
 TRIM_SOURCES = [MODEL, ROOT / "model" / "edge_counter.sv", ROOT / "model" / "trim_tb.sv"]
 KVCO_SOURCES = [MODEL, ROOT / "model" / "kvco_tb.sv"]
-POINT_SOURCES = [MODEL, ROOT / "model" / "points_tb.sv"]
 
 # transistor runs: the trimmed code of each band at the VTUNE ends and the trim's two points
 BANDS = (0, 8, 15)
@@ -52,42 +52,13 @@ def run(command, folder, log_name):
 
 def simulate(sources, top, folder, name, plusargs):
     binary = folder / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *map(str, sources)], folder,
-        f"{name}.build.log")
+    run(["iverilog", "-g2012", f"-I{MODEL.parent}", "-s", top, "-o", str(binary),
+         *map(str, sources)], folder, f"{name}.build.log")
     text = run(["vvp", "-n", str(binary), *plusargs], folder, f"{name}.log")
     for line in text.splitlines():
         if re.search(r"\b(FAIL|FATAL|ERROR)\b", line, re.IGNORECASE):
             raise BenchError(f"{name}: {line.strip()}")
     return text
-
-
-def read_codes(path):
-    """Frozen VAR and ICUR code of every band from the trim sequence's file."""
-    codes = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0] == "link" or line.startswith("#"):
-            continue
-        if len(fields) < 6 or fields[0] != "band" or fields[2] != "var" or fields[4] != "icur":
-            raise BenchError(f"{path}:{number}: unparsed line: {line}")
-        codes[int(fields[1])] = (int(fields[3]), int(fields[5]))
-    missing = [band for band in range(16) if band not in codes]
-    if missing:
-        raise BenchError(f"{path}: no code for BAND {' '.join(map(str, missing))}")
-    return codes
-
-
-def model_frequencies(folder, params, points):
-    """The model's own frequency at each (band, var, icur, vtune, vdd, temp)."""
-    listing = folder / "points.txt"
-    listing.write_text("".join(f"{band} {var} {icur} {vtune} {vdd} {temp}\n"
-                               for band, var, icur, vtune, vdd, temp in points))
-    text = simulate(POINT_SOURCES, "points_tb", folder, "points",
-                    [f"+qvco_params={params}", f"+points={listing}"])
-    values = [float(match) for match in re.findall(r"^point \d+ freq_hz (\S+)", text, re.M)]
-    if len(values) != len(points):
-        raise BenchError(f"points_tb printed {len(values)} frequencies for {len(points)} points")
-    return values
 
 
 def transistor_band(header, netlist, folder, band, var, icur, guesses):
@@ -123,7 +94,7 @@ def main():
         codes_file = trim / "codes.txt"
         simulate(TRIM_SOURCES, "trim_tb", trim, "trim",
                  [f"+qvco_params={params}", f"+trim_codes={codes_file}"])
-        codes = read_codes(codes_file)
+        codes = model_records.read_codes(codes_file)
         reading = simulate(KVCO_SOURCES, "kvco_tb", trim, "kvco",
                            [f"+qvco_params={params}", f"+trim_codes={codes_file}"])
         for line in reading.splitlines():
@@ -137,7 +108,7 @@ def main():
         agree = workdir / "agree"
         agree.mkdir(exist_ok=True)
         modelled = dict(zip(((point[0], point[3]) for point in points),
-                            model_frequencies(agree, params, points)))
+                            model_records.model_frequencies(params, points, agree)))
 
         def band_run(band):
             var, icur = codes[band]
@@ -147,8 +118,8 @@ def main():
 
         with ThreadPoolExecutor(max_workers=JOBS) as pool:
             measured = dict(pool.map(band_run, BANDS))
-    except (BenchError, model_fit.ModelFitError, model_points.waveform.WaveformError,
-            OSError) as error:
+    except (BenchError, model_fit.ModelFitError, model_records.RecordError,
+            model_points.waveform.WaveformError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 

@@ -10,7 +10,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import model_points  # noqa: E402
 import model_records  # noqa: E402
-import model_run  # noqa: E402
 
 VTUNES = [0.2, 0.3, 0.9, 1.0]
 FREQUENCIES = [2.20e9, 2.22e9, 2.42e9, 2.43e9]
@@ -81,22 +80,38 @@ def codes_text(bands=range(16)):
 def test_read_codes(tmp_path):
     path = tmp_path / "codes.txt"
     path.write_text(codes_text())
-    codes = model_run.read_codes(path)
+    codes = model_records.read_codes(path)
     assert codes[0] == (0, 1) and codes[15] == (7, 4)
 
 
 def test_read_codes_fails_on_a_missing_band(tmp_path):
     path = tmp_path / "codes.txt"
     path.write_text(codes_text(range(15)))
-    with pytest.raises(model_run.BenchError, match="no code for BAND 15"):
-        model_run.read_codes(path)
+    with pytest.raises(model_records.RecordError, match="no code for BAND 15"):
+        model_records.read_codes(path)
 
 
 def test_read_codes_fails_on_a_garbled_line(tmp_path):
     path = tmp_path / "codes.txt"
     path.write_text(codes_text() + "band 3 varx 2\n")
-    with pytest.raises(model_run.BenchError, match="unparsed line"):
-        model_run.read_codes(path)
+    with pytest.raises(model_records.RecordError, match="unparsed line"):
+        model_records.read_codes(path)
+
+
+def test_read_codes_fails_on_a_repeated_band(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(codes_text() + codes_text(range(3, 4)))
+    with pytest.raises(model_records.RecordError, match="BAND 3 appears twice"):
+        model_records.read_codes(path)
+
+
+def test_point_frequencies():
+    text = ("point 0 freq_hz 2.583889279e+09 amp_v 0.575049\n"
+            "point 1 freq_hz 2.604243198e+09 amp_v 0.579579\n"
+            "points_tb.sv:56: $finish called at 24000000 (1fs)\n")
+    assert model_records.point_frequencies(text, 2) == [2.583889279e9, 2.604243198e9]
+    with pytest.raises(model_records.RecordError, match="2 frequencies for 3 points"):
+        model_records.point_frequencies(text, 3)
 
 
 # records

@@ -199,16 +199,6 @@ def test_agreement_without_points_fails(tmp_path):
         plots.read_agreement(path)
 
 
-def test_point_output():
-    text = ("point 0 freq_hz 2.583889279e+09 amp_v 0.575049\n"
-            "point 1 freq_hz 2.604243198e+09 amp_v 0.579579\n"
-            "/work/main/model/points_tb.sv:56: $finish called at 24000000 (1fs)\n")
-    assert plots.read_point_output(text, 2, "test") == [2.583889279e9, 2.604243198e9]
-    with pytest.raises(plots.PlotError, match="2 frequencies for 3 points"):
-        plots.read_point_output(text, 3, "test")
-
-
-# start-up
 
 def test_startup_post_and_figures(tmp_path):
     command = tmp_path / "post.log.cmd"

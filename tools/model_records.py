@@ -14,6 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "qvco_model.sv", ROOT / "model" / "points_tb.sv"]
 VTUNES = [round(0.1 * index, 1) for index in range(13)]
 
+POINT_LINE = re.compile(r"^point \d+ freq_hz (\S+)", re.M)
+CODE_LINE = re.compile(
+    r"^band (\d+) var (\d+) icur (\d+) kvco_mhz_v (\S+) f03_hz (\S+) f09_hz (\S+)$")
+LINK_LINE = re.compile(r"^link (\S+) band (\d+) vtune_est (\S+)$")
+
 
 class RecordError(Exception):
     pass
@@ -35,22 +40,57 @@ def corner_runs(folder):
     return runs
 
 
-def frequencies(params, points, folder):
+def point_frequencies(text, count):
+    """Frequencies that points_tb printed, one a point, in order."""
+    values = [float(value) for value in POINT_LINE.findall(text)]
+    if len(values) != count:
+        raise RecordError(f"points_tb printed {len(values)} frequencies for {count} points")
+    return values
+
+
+def model_frequencies(params, points, folder):
+    """The model's own frequency at each (band, var, icur, vtune, vdd, temp)."""
+    folder = Path(folder)
     listing = folder / "points.txt"
     listing.write_text("".join(f"{band} {var} {icur} {vtune} {vdd} {temp}\n"
                                for band, var, icur, vtune, vdd, temp in points))
     binary = folder / "points.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "points_tb", "-o", str(binary),
-                    *map(str, SOURCES)], check=True)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+qvco_params={params}",
-                             f"+points={listing}"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RecordError(f"points_tb failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    values = [float(value) for value in
-              re.findall(r"^point \d+ freq_hz (\S+)", result.stdout, re.M)]
-    if len(values) != len(points):
-        raise RecordError(f"points_tb printed {len(values)} frequencies for {len(points)} points")
-    return values
+    commands = [["iverilog", "-g2012", "-s", "points_tb", "-o", str(binary), *map(str, SOURCES)],
+                ["vvp", "-n", str(binary), f"+qvco_params={params}", f"+points={listing}"]]
+    for command in commands:
+        try:
+            result = subprocess.run(command, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise RecordError(f"{command[0]} is not on the path, it runs the model")
+        output = result.stdout + result.stderr
+        (folder / f"points.{command[0]}.log").write_text(output)
+        if result.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", output, re.IGNORECASE):
+            tail = "\n".join(output.splitlines()[-10:])
+            raise RecordError(f"{' '.join(command[:2])} failed in {folder}:\n{tail}")
+    return point_frequencies(result.stdout, len(points))
+
+
+def read_codes(path):
+    """Frozen VAR and ICUR code of every band, {band: (var, icur)}, from the trim's codes file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    codes = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#") or LINK_LINE.match(line):
+            continue
+        match = CODE_LINE.match(line)
+        if not match:
+            raise RecordError(f"{path}:{number}: unparsed line: {line}")
+        band = int(match[1])
+        if band in codes:
+            raise RecordError(f"{path}:{number}: BAND {band} appears twice")
+        codes[band] = (int(match[2]), int(match[3]))
+    missing = [band for band in range(16) if band not in codes]
+    if missing:
+        raise RecordError(f"{path}: no code for BAND {' '.join(map(str, missing))}")
+    return codes
 
 
 def icur_table(params):
@@ -76,10 +116,10 @@ def main(argv=None):
             points = [(band, var, codes[band], vtune, vdd, temp)
                       for band in range(16) for var in range(8) for vtune in VTUNES]
             with tempfile.TemporaryDirectory() as folder:
-                values = frequencies(params, points, Path(folder))
+                values = model_frequencies(params, points, folder)
             for (band, var, icur, vtune, _, _), value in zip(points, values):
                 rows.append((corner, vdd, temp, band, var, icur, vtune, value))
-    except (RecordError, subprocess.CalledProcessError, OSError) as error:
+    except (RecordError, OSError) as error:
         print(f"model_records: error: {error}", file=sys.stderr)
         return 1
 

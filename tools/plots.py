@@ -4,7 +4,6 @@ import csv
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -16,11 +15,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import model_records  # noqa: E402
 import waveform  # noqa: E402
 
 CONFIG = "qvco"
 LIMITS = ROOT / "signoff" / "qvco.limits.toml"
-POINT_SOURCES = [ROOT / "model" / "qvco_model.sv", ROOT / "model" / "points_tb.sv"]
+POINT_SOURCES = model_records.SOURCES
 
 BANDS = 16
 CORNERS = ("tt", "slow", "fast")
@@ -130,16 +130,12 @@ def corner_label(name):
 # parsers
 
 SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
-CODE_LINE = re.compile(
-    r"^band (\d+) var (\d+) icur (\d+) kvco_mhz_v (\S+) f03_hz (\S+) f09_hz (\S+)$")
-LINK_LINE = re.compile(r"^link (\S+) band (\d+) vtune_est (\S+)$")
 KVCO_INFO = re.compile(
     r"kvco_tb: band (\d+) VAR (\d+) ICUR (\d+) KVCO (\S+), (\S+), (\S+), (\S+) MHz/V")
 KVCO_FIGURE = re.compile(r"^kvco_mhz_v = (\S+)")
 MODEL_POINT = re.compile(
     r"model: BAND (\d+), VAR (\d+), ICUR (\d+), VTUNE (\S+) V: model (\S+) GHz, "
     r"transistors (\S+) GHz")
-POINT_OUTPUT = re.compile(r"^point (\d+) freq_hz (\S+) amp_v (\S+)", re.M)
 ISF_TERM = re.compile(r"^pnoise: isf term (\S+) dBc/Hz")
 FM_TERM = re.compile(r"^pnoise: fm term (\S+): .*, (\S+) dBc/Hz\s*$")
 PNOISE_TOTAL = re.compile(r"^l_1mhz_dbc = (\S+)")
@@ -176,23 +172,10 @@ def iq_samples(rows, path, name="iq_error"):
 
 def read_codes(path):
     """{band: (var, icur)} from the trim's codes file."""
-    path = need(path)
-    codes = {}
-    for line_number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.strip()
-        if not line or LINK_LINE.match(line):
-            continue
-        match = CODE_LINE.match(line)
-        if not match:
-            raise PlotError(f"{path}:{line_number}: unparsed line: {line}")
-        band = int(match[1])
-        if band in codes:
-            raise PlotError(f"{path}:{line_number}: BAND {band} appears twice")
-        codes[band] = (int(match[2]), int(match[3]))
-    missing = [band for band in range(BANDS) if band not in codes]
-    if missing:
-        raise PlotError(f"{path}: no code for BAND {' '.join(map(str, missing))}")
-    return codes
+    try:
+        return model_records.read_codes(need(path))
+    except model_records.RecordError as error:
+        raise PlotError(str(error))
 
 
 def read_condition(path):
@@ -275,13 +258,6 @@ def read_agreement(path):
     if not points:
         raise PlotError(f"{path}: no 'model: BAND ...' point line, the bench did not finish")
     return points
-
-
-def read_point_output(text, count, source):
-    values = [number(match[2], source, "freq_hz") for match in POINT_OUTPUT.finditer(text)]
-    if len(values) != count:
-        raise PlotError(f"{source}: points_tb printed {len(values)} frequencies for {count} points")
-    return values
 
 
 @dataclass
@@ -371,29 +347,17 @@ def startup_trace(path, edge):
 
 def model_curves(params, codes, vdd, temp, workdir):
     """{band: (vtunes, freqs_hz)} of the model with each band's trimmed codes."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise PlotError(f"{tool} is not on the path, it runs the model")
     for source in POINT_SOURCES:
         need(source)
 
     count = round((VTUNE_RANGE[1] - VTUNE_RANGE[0]) / VTUNE_STEP) + 1
     vtunes = np.round(np.linspace(*VTUNE_RANGE, count), 4)
     points = [(band, *codes[band], vtune) for band in range(BANDS) for vtune in vtunes]
-    listing = Path(workdir) / "points.txt"
-    listing.write_text("".join(f"{band} {var} {icur} {vtune:.4f} {vdd} {temp}\n"
-                               for band, var, icur, vtune in points))
-
-    binary = Path(workdir) / "points.vvp"
-    commands = [["iverilog", "-g2012", "-s", "points_tb", "-o", str(binary),
-                 *map(str, POINT_SOURCES)],
-                ["vvp", "-n", str(binary), f"+qvco_params={params}", f"+points={listing}"]]
-    for command in commands:
-        result = subprocess.run(command, capture_output=True, text=True)
-        if result.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", result.stdout, re.I):
-            tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
-            raise PlotError(f"{' '.join(command[:2])} failed:\n{tail}")
-    frequencies = read_point_output(result.stdout, len(points), "points_tb")
+    try:
+        frequencies = model_records.model_frequencies(
+            params, [(*point, vdd, temp) for point in points], workdir)
+    except model_records.RecordError as error:
+        raise PlotError(str(error))
 
     curves = {}
     for (band, _, _, vtune), frequency in zip(points, frequencies):
