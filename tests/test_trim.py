@@ -85,8 +85,8 @@ def compile_image(directory, top, sources, defines=()):
     for source in sources:
         assert source.exists(), f"{source} is missing"
     image = directory / f"{top}.vvp"
-    command = [iverilog, "-g2012", *[f"-D{name}" for name in defines], "-s", top, "-o",
-               str(image), *map(str, sources)]
+    command = [iverilog, "-g2012", f"-I{MODEL_DIR}", *[f"-D{name}" for name in defines], "-s",
+               top, "-o", str(image), *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return image
