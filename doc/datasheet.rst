@@ -223,13 +223,14 @@ varactor bank alone as a schematic. Each figure is the worst over the corners th
      - slow, 105 C
      - extracted core
      - CI 6a02938
-   * - iq_error, worst of 20 mismatch samples a corner
+   * - iq_error, worst of 20 mismatch samples a corner at BAND 0, VAR 4, VTUNE 0.6 V, above the
+       link range at tt and slow
      - at most 3 deg
      - 2.33 deg
      - slow, sample 14
      - extracted core
      - CI 6a02938
-   * - iq_error_stretch
+   * - iq_error_stretch, at the same condition
      - at most 1 deg
      - 2.33 deg (missed)
      - slow, sample 14
@@ -289,7 +290,7 @@ varactor bank alone as a schematic. Each figure is the worst over the corners th
      -
      - layout
      - CI 6a02938
-   * - kvco, after trim with frozen codes
+   * - kvco, secant over VTUNE 0.3 to 0.9 V, after trim with frozen codes
      - 200 to 400 MHz/V
      - 257.7 to 357.1 MHz/V
      - slow
@@ -313,6 +314,20 @@ varactor bank alone as a schematic. Each figure is the worst over the corners th
      - tt
      - model
      - CI 93800d5
+
+The kvco row is the secant (f(0.9 V) - f(0.3 V)) / 0.6 V, which is how the trim reads KVCO. The
+slope df/dVTUNE at a given VTUNE is not held to this window. It is steeper between about 0.3 and
+0.6 V, where the link frequencies lock, flatter above about 0.7 V and nearly flat above 0.8 V, so a
+PLL's loop gain is taken from the frequency-against-VTUNE curves (the first plot under Plots, and
+the model records). In the model records of the CI run of commit 93800d5 (every band, VAR 1 to 7,
+tt, slow and fast), the slope over each 0.1 V step from 0.4 to 0.6 V is 1.4 to 1.8 times the
+secant of the same code, and above 0.8 V at most 0.16 times it.
+
+The iq_error row is read at BAND 0, VAR 4 and VTUNE 0.6 V, above the link range at tt and slow.
+The error is larger at the lower tuning voltages where the link frequencies lock, so this figure
+does not bound the link range. At slow, BAND 2, VAR 2 and VTUNE 0.41 V, near 2.60 GHz, the same
+testbench on the extracted core read a worst of 2.60 deg over 20 samples, in a run outside CI on
+commit f191712 (Design review, case Q4).
 
 The kvco, model_agreement, kvco_agreement and link_frequency rows come from the model bench in the
 CI run of commit 93800d5 (written CI 93800d5), and every other row of that run read the same figures
@@ -458,9 +473,9 @@ and files.
 
 .. figure:: plots/kvco_bands.png
 
-   KVCO of every band after trim at tt, slow and fast, with the frozen codes at 0 and 105 C by
-   1.08 and 1.32 V, from the model, with the 200 and 400 MHz/V window (model bench at each
-   corner).
+   KVCO, the secant over VTUNE 0.3 to 0.9 V, of every band after trim at tt, slow and fast, with
+   the frozen codes at 0 and 105 C by 1.08 and 1.32 V, from the model, with the 200 and
+   400 MHz/V window (model bench at each corner).
 
 .. figure:: plots/phase_noise.png
 
@@ -472,7 +487,10 @@ and files.
 .. figure:: plots/iq_samples.png
 
    I/Q error of every mismatch sample, the worse of the rising and falling edges, on the extracted
-   core, with the 3 deg limit and the 1 deg stretch, 20 samples at each corner (iq testbench).
+   core, with the 3 deg limit and the 1 deg stretch, 20 samples at each corner (iq testbench), at
+   BAND 0, VAR 4, VTUNE 0.6 V, above the link range at tt and slow. The error is larger at the
+   lower tuning voltages where the link frequencies lock, so this figure does not bound the link
+   range.
 
 .. figure:: plots/startup_slow.png
 

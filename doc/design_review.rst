@@ -171,12 +171,13 @@ Cases of the second review
      - I/Q error judged at BAND 8 only, although a fixed mismatch gives a larger error where the
        tank capacitance is least.
      - medium
-     - iq runs at BAND 0 and 0.6 V, the least band capacitance at mid-slope on the varactors.
-       Without mismatch (signoff sim, schematic) it sits at 2.601 GHz at fast, and at 2.754
-       to 2.772 GHz over four samples at tt; at slow BAND 1 already sat at 2.825 GHz, and BAND
-       0 has less capacitance still. So no corner serves 2.60 GHz with less tank capacitance at
-       0.6 V. BAND 1, where the bench first ran, sat at 2.563 GHz at fast, below 2.60 GHz, and
-       was left.
+     - iq runs at BAND 0, VAR 4 and 0.6 V, the least band capacitance. Without mismatch
+       (signoff sim, schematic) it sits at 2.601 GHz at fast, and at 2.754 to 2.772 GHz over
+       four samples at tt; at slow BAND 1 already sat at 2.825 GHz. BAND 1, where the bench
+       first ran, sat at 2.563 GHz at fast, below 2.60 GHz, and was left. This point does not
+       bound the error over the link range: the error is larger at the lower tuning voltages
+       where the link frequencies lock, on the varactors' steep slope, and the datasheet gives
+       the iq_error figure with its condition.
      - iq (iq_error). Outside CI, with the same four mismatch seeds at tt (signoff sim,
        schematic): errors of 0.08, 1.73, 1.08 and 0.37 degrees at BAND 0 and 0.12, 1.73,
        1.08 and 0.36 at BAND 1, against 0.27, 1.25, 0.97 and 0.31 at BAND 8 (a copy of the iq
@@ -184,7 +185,9 @@ Cases of the second review
        not the twenty of the row. In the CI run of commit 94c9e9b the twenty samples a corner
        sat at 2.750 to 2.772 GHz at tt, 2.877 to 2.894 GHz at slow and 2.595 to 2.611 GHz at
        fast, so at fast the bench sits on 2.60 GHz within 0.2%; the worst error was 2.39
-       degrees, at fast.
+       degrees, at fast. Outside CI, on commit f191712 at slow (signoff sim, extracted core,
+       seeds 1 to 20): BAND 2, VAR 2, VTUNE 0.41 V, 2.593 to 2.598 GHz, read a worst of 2.60
+       degrees, against 2.33 at BAND 0 in the CI run of commit 93800d5.
 
 Findings of the schematic review
 --------------------------------
