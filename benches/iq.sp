@@ -6,8 +6,8 @@ qvco iq: I-to-Q error from 90 degrees at BAND 0, at or above 2.60 GHz at every c
 
 * band 0, var 4 at 0.6 V: the least band capacitance, above the link range at tt and slow (band 1
 * at 0.6 V sat at 2.56 GHz at fast, below 2.60 GHz, and was left). This point does not bound the
-* error over the link range: the error is larger at the lower tuning voltages where the link
-* frequencies lock, on the varactors' steep slope (design review Q4)
+* error over the link range: the worst error of the samples can be larger at the lower tuning
+* voltages where the link frequencies lock (design review Q4)
 .param band0=0 band1=0 band2=0 band3=0 var0=0 var1=0 var2=1 icur0=1 icur1=0 icur2=0
 .param vtune_v=0.6 en_start=1 ten=0
 .include benches/fixture.spice

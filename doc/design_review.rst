@@ -175,9 +175,9 @@ Cases of the second review
        (signoff sim, schematic) it sits at 2.601 GHz at fast, and at 2.754 to 2.772 GHz over
        four samples at tt; at slow BAND 1 already sat at 2.825 GHz. BAND 1, where the bench
        first ran, sat at 2.563 GHz at fast, below 2.60 GHz, and was left. This point does not
-       bound the error over the link range: the error is larger at the lower tuning voltages
-       where the link frequencies lock, on the varactors' steep slope, and the datasheet gives
-       the iq_error figure with its condition.
+       bound the error over the link range: the worst error of the samples can be larger at the
+       lower tuning voltages where the link frequencies lock, and the datasheet gives the
+       iq_error figure with its condition.
      - iq (iq_error). Outside CI, with the same four mismatch seeds at tt (signoff sim,
        schematic): errors of 0.08, 1.73, 1.08 and 0.37 degrees at BAND 0 and 0.12, 1.73,
        1.08 and 0.36 at BAND 1, against 0.27, 1.25, 0.97 and 0.31 at BAND 8 (a copy of the iq
@@ -187,7 +187,8 @@ Cases of the second review
        fast, so at fast the bench sits on 2.60 GHz within 0.2%; the worst error was 2.39
        degrees, at fast. Outside CI, on commit f191712 at slow (signoff sim, extracted core,
        seeds 1 to 20): BAND 2, VAR 2, VTUNE 0.41 V, 2.593 to 2.598 GHz, read a worst of 2.60
-       degrees, against 2.33 at BAND 0 in the CI run of commit 93800d5.
+       degrees (seed 15), against 2.33 (seed 14) at BAND 0 in the CI runs of commits 93800d5
+       and a12ef78; seed 14 read 0.92 there, so single samples move both ways.
 
 Findings of the schematic review
 --------------------------------
