@@ -315,23 +315,22 @@ varactor bank alone as a schematic. Each figure is the worst over the corners th
      - model
      - CI 93800d5
 
-The kvco row is the secant (f(0.9 V) - f(0.3 V)) / 0.6 V, which is how the trim reads KVCO. The
-slope df/dVTUNE at a given VTUNE is not held to this window. It is steeper between about 0.3 and
-0.6 V, where the link frequencies lock, flatter above about 0.7 V and nearly flat above 0.8 V, so a
-PLL's loop gain is taken from the frequency-against-VTUNE curves (the first plot under Plots, and
-the model records). In the model records of the CI run of commit 93800d5 (every band, VAR 1 to 7,
+The kvco row is the trim's secant over VTUNE 0.3 to 0.9 V (section Trim below). The slope
+df/dVTUNE at a given VTUNE is not held to this window. It is steeper between about 0.3 and 0.6 V,
+where the link frequencies lock, flatter above about 0.7 V and nearly flat above 0.8 V, so a PLL's
+loop gain is taken from the frequency-against-VTUNE curves (the first plot under Plots, and the
+model records). In the model records of the CI run of commit 93800d5 (every band, VAR 1 to 7,
 tt, slow and fast), the slope over each 0.1 V step from 0.4 to 0.6 V is 1.4 to 1.8 times the
 secant of the same code, and above 0.8 V at most 0.16 times it. With the codes that the trim chose
 at each corner in the CI run of commit a12ef78, the same records put the seven link frequencies at
 0.45 to 0.58 V at tt, slow and fast (each at its own supply and temperature), where the slope over
 the 0.1 V step that holds the lock point reads 386 to 568 MHz/V.
 
-The iq_error row is read at BAND 0, VAR 4 and VTUNE 0.6 V, above the link range at tt and slow.
-The worst error can be larger at the lower tuning voltages where the link frequencies lock, so this
-figure does not bound the link range. At slow, BAND 2, VAR 2 and VTUNE 0.41 V, near 2.60 GHz, the
-same testbench on the extracted core read a worst of 2.60 deg over the same 20 samples, against
-2.33 deg at BAND 0, in a run outside CI on commit f191712. Single samples moved both ways, and the
-worst came from another sample (Design review, case Q4).
+The iq_error figure does not bound the link range: the worst error can be larger at the lower
+tuning voltages where the link frequencies lock. At slow, BAND 2, VAR 2 and VTUNE 0.41 V, near
+2.60 GHz, the same testbench on the extracted core read a worst of 2.60 deg over the same 20
+samples, against 2.33 deg at BAND 0, in a run outside CI on commit f191712. Single samples moved
+both ways, and the worst came from another sample (Design review, case Q4).
 
 The kvco, model_agreement, kvco_agreement and link_frequency rows come from the model bench in the
 CI run of commit 93800d5 (written CI 93800d5), and every other row of that run read the same figures
@@ -492,9 +491,8 @@ and files.
 
    I/Q error of every mismatch sample, the worse of the rising and falling edges, on the extracted
    core, with the 3 deg limit and the 1 deg stretch, 20 samples at each corner (iq testbench), at
-   BAND 0, VAR 4, VTUNE 0.6 V, above the link range at tt and slow. The worst error can be larger
-   at the lower tuning voltages where the link frequencies lock, so this figure does not bound the
-   link range.
+   BAND 0, VAR 4, VTUNE 0.6 V, above the link range at tt and slow, a condition that does not
+   bound the error over the link range (section Results).
 
 .. figure:: plots/startup_slow.png
 
